@@ -70,28 +70,28 @@ XMRN2  rst_sample rst_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6  l=0.5 ad=3  
 XMRG   vss rst_sample vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=15  as=15  pd=61 ps=61
 
 * ==============================================================================
-* Schmitt threshold fixture
+* Schmitt threshold reference
 * ==============================================================================
-
-* A second core with its anode held by a swept source gives the upper
-* threshold of the Schmitt trigger from a DC sweep.
-Vfix   vdd_fix  0 dc {vdd} pwl(0 0 10n {vdd})
-Vsweep anode_fix 0 dc 0
-XFIX   anode_fix sch_fix vdd_fix vss rst_fix vdd_fix vss duiq_core
+.include schmitt_reference.spice
 
 .control
 set num_threads=1
 
 * Schmitt upper threshold
-dc Vsweep 0 3.7 2m
-meas dc vtop_fix find v(vdd_fix) at=0
-let half_fix = vtop_fix/2
-let vth = -1
-meas dc vth find v(anode_fix) when v(sch_fix)=$&half_fix fall=1
-set threshold = $&vth
+save v(reference_vdd) v(reference_slow) v(reference_fast) v(reference_sch_slow) v(reference_sch_fast)
+tran 20p 42n
+* Inline, because sourcing a file would replace the circuit that alterparam acts on
+meas tran reference_supply find v(reference_vdd) at=1n
+let reference_half = reference_supply/2
+meas tran time_slow when v(reference_sch_slow)=$&reference_half fall=1
+meas tran time_fast when v(reference_sch_fast)=$&reference_half fall=1
+meas tran level_slow find v(reference_slow) at=time_slow
+meas tran level_fast find v(reference_fast) at=time_fast
+let schmitt_upper_v = 2*level_slow - level_fast
+set threshold = $&schmitt_upper_v
 
 * Schmitt path, from the anode crossing to sch_int falling
-save v(anode) v(sch_int) v(vdd) v(early33) v(clk33) v(rst_sample)
+save v(anode) v(sch_int) v(vdd) v(early33) v(clk33) v(rst_sample) v(reference_vdd)
 alterparam cal=0
 reset
 tran 5p 24n 0 20p
@@ -152,10 +152,10 @@ let t_schmitt_ns = $t_schmitt*1e9
 let offset_ns = t_cq_ns + t_setup_ns - t_schmitt_ns
 let schmitt_threshold_v = $threshold
 if ($threshold lt 0) or ($ok_schmitt lt 0) or ($t_cq lt 0) or ($driver lt 0) or ($t_clock lt 0)
-  echo measure failed
+  echo "Error: a calibration offset measure found nothing"
 end
 if ($hi - $lo) gt 1e-9
-  echo search failed
+  echo "Error: the setup search did not converge"
 end
 print offset_ns t_cq_ns t_setup_ns t_schmitt_ns schmitt_threshold_v
 .endc

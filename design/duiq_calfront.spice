@@ -11,24 +11,10 @@ XMPCALB      cal_b    cal33    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    
 XMNCALB      cal_b    cal33    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 
 * ------------------------------------------------------------------------------
-* Launch clock delay
-* ------------------------------------------------------------------------------
-* Delays the launch edge so that the launch clock-to-output, the sample setup
-* and the Schmitt delay cancel. Trim the offset with the stage count.
-XMPLDLY0     launch_dly0 clk33    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNLDLY0     launch_dly0 clk33    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
-XMPLDLY1     launch_dly1 launch_dly0 vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNLDLY1     launch_dly1 launch_dly0 vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
-XMPLDLY2     launch_dly2 launch_dly1 vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNLDLY2     launch_dly2 launch_dly1 vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
-XMPLDLY3     launch_ck launch_dly2 vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNLDLY3     launch_ck launch_dly2 vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
-
-* ------------------------------------------------------------------------------
 * Launch flop
 * ------------------------------------------------------------------------------
-XMPLAUNCHCK1 launch_ckb launch_ck vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNLAUNCHCK1 launch_ckb launch_ck vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
+XMPLAUNCHCK1 launch_ckb clk33 vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
+XMNLAUNCHCK1 launch_ckb clk33 vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 XMPLAUNCHCK2 launch_ckd launch_ckb vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
 XMNLAUNCHCK2 launch_ckd launch_ckb vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 
@@ -60,8 +46,8 @@ XMNLOUT      launch   launch_q vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  
 * ------------------------------------------------------------------------------
 * Sample flop
 * ------------------------------------------------------------------------------
-XMPSAMPLECK1 sample_ckb clk33    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNSAMPLECK1 sample_ckb clk33    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
+XMPSAMPLECK1 sample_ckb clk33        vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.8  ad=0.5 as=0.5 pd=3 ps=3
+XMNSAMPLECK1 sample_ckb clk33        vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.8  ad=0.25 as=0.25 pd=2 ps=2
 XMPSAMPLECK2 sample_ckd sample_ckb vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
 XMNSAMPLECK2 sample_ckd sample_ckb vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 
@@ -95,27 +81,23 @@ XMNEOUT2     early33  sample_qb vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 
 * ------------------------------------------------------------------------------
 * Mux
 * ------------------------------------------------------------------------------
-XMPMUXSA     mux_s    sch      vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMPMUXSB     mux_s    cal_b    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNMUXSA     mux_s    sch      muxs_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNMUXSB     muxs_x   cal_b    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMPMUXLA     mux_l    launch   vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMPMUXLB     mux_l    cal33    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNMUXLA     mux_l    launch   muxl_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNMUXLB     muxl_x   cal33    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMPMUXOA     sch_int  mux_s    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5  ad=1 as=1 pd=5 ps=5
-XMPMUXOB     sch_int  mux_l    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5  ad=1 as=1 pd=5 ps=5
-XMNMUXOA     sch_int  mux_s    muxo_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5  ad=1.5 as=1.5 pd=7 ps=7
-XMNMUXOB     muxo_x   mux_l    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5  ad=1.5 as=1.5 pd=7 ps=7
+XMPMUXSA     mux_s    sch      vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
+XMPMUXSB     mux_s    cal_b    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
+XMNMUXSA     mux_s    sch      muxs_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
+XMNMUXSB     muxs_x   cal_b    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
+XMPMUXLA     mux_l    launch   vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
+XMPMUXLB     mux_l    cal33    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
+XMNMUXLA     mux_l    launch   muxl_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
+XMNMUXLB     muxl_x   cal33    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
+XMPMUXOA     sch_int  mux_s    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17
+XMPMUXOB     sch_int  mux_l    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17
+XMNMUXOA     sch_int  mux_s    muxo_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17
+XMNMUXOB     muxo_x   mux_l    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17
 
 * ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
 Cw_cal_b       cal_b       vss 2f
-Cw_launch_dly0 launch_dly0 vss 1f
-Cw_launch_dly1 launch_dly1 vss 1f
-Cw_launch_dly2 launch_dly2 vss 1f
-Cw_launch_ck   launch_ck   vss 1f
 Cw_launch_ma   launch_ma   vss 0.5f
 Cw_launch_mf   launch_mf   vss 0.5f
 Cw_launch_sa   launch_sa   vss 0.5f

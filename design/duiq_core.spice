@@ -28,8 +28,8 @@ XMQ     anode  mq_g   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=25  as=
 * ------------------------------------------------------------------------------
 * Schmitt trigger
 * ------------------------------------------------------------------------------
-XMTP1   sch_p  anode  vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.5  as=0.5  pd=3    ps=3
-XMTP2   sch    anode  sch_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XMTP1   sch_p  anode  vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4       l=0.5 ad=2 as=2 pd=9 ps=9
+XMTP2   sch    anode  sch_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=4       l=0.5 ad=2 as=2 pd=9 ps=9
 XMTP3   sch_p  sch    vss   vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.5  as=0.5  pd=3    ps=3
 XMTN1   sch    anode  sch_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.75 as=0.75 pd=4    ps=4
 XMTN2   sch_n  anode  sch_m vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.75 as=0.75 pd=4    ps=4
@@ -39,23 +39,23 @@ XMTN3   sch_n  sch    vdd   vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=2  
 * ------------------------------------------------------------------------------
 * Reset gate
 * ------------------------------------------------------------------------------
-XMGP0   sch_intb sch_int vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMGN0   sch_intb sch_int vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-XMGP1   rg_b   sch_intb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMGP2   rg_b   dly      vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMGN1   rg_b   sch_intb rg_x vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMGN2   rg_x   dly      vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMGP0   sch_intb sch_int vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4         l=0.5 ad=2 as=2 pd=9 ps=9
+XMGN0   sch_intb sch_int vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
+XMGP1   rg_b   sch_intb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4      l=0.5 ad=2 as=2 pd=9 ps=9
+XMGP2   rg_b   dly      vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4      l=0.5 ad=2 as=2 pd=9 ps=9
+XMGN1   rg_b   sch_intb rg_x vss sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5 ad=1 as=1 pd=5 ps=5
+XMGN2   rg_x   dly      vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2      l=0.5 ad=1 as=1 pd=5 ps=5
 
 * ------------------------------------------------------------------------------
 * Reset driver
 * ------------------------------------------------------------------------------
-XMD1P   drv1   rg_b   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=1   as=1   pd=5   ps=5
-XMD1N   drv1   rg_b   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5 as=0.5 pd=3   ps=3
-XMD2P   drv2   drv1   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6   l=0.5 ad=3   as=3   pd=13  ps=13
-XMD2N   drv2   drv1   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3   l=0.5 ad=1.5 as=1.5 pd=7   ps=7
-XMD3P   rst    drv2   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16  l=0.5 ad=8   as=8   pd=33  ps=33
-XMD3N   rst    drv2   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6   l=0.5 ad=3   as=3   pd=13  ps=13
-XMR     anode  rst    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30  l=0.5 ad=15  as=15  pd=61  ps=61
+XMD1P   drv1   rg_b   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4      l=0.5 ad=2 as=2 pd=9 ps=9
+XMD1N   drv1   rg_b   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2      l=0.5 ad=1 as=1 pd=5 ps=5
+XMD2P   drv2   drv1   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12     l=0.5 ad=6 as=6 pd=25 ps=25
+XMD2N   drv2   drv1   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6      l=0.5 ad=3 as=3 pd=13 ps=13
+XMD3P   rst    drv2   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24    l=0.5 ad=12 as=12 pd=49 ps=49
+XMD3N   rst    drv2   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12     l=0.5 ad=6 as=6 pd=25 ps=25
+XMR     anode  rst    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40    l=0.5 ad=20 as=20 pd=81 ps=81
 
 * ------------------------------------------------------------------------------
 * Wire estimates
