@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/duiq.toml
 
-.PHONY: all tables test logic-test signoff plot clean
+.PHONY: all tables run check test clean
 
 all: build/duiq_cal.vvp
 
@@ -17,18 +17,16 @@ build/duiq_cal.vvp: rtl/duiq_cal.sv bench/duiq_cal_cosim.sv
 tables:
 	$(PYTHON) tools/build_tables.py
 
-logic-test: rtl/duiq_cal.sv tests/cases/tb_duiq_cal.sv
-	mkdir -p build
-	iverilog -g2012 -o build/tb_duiq_cal.vvp $^
-	vvp -n build/tb_duiq_cal.vvp
+run: all
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	$(PYTHON) tools/plot_waves.py build/signoff/duiq.sim.function/spec/function/tt/function_waves.txt build/function_tt.png
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	$(SIGNOFF) run $(CONFIG)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+check: test
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -19,11 +19,11 @@ XMSN    senseh sns   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1   as=
 * ------------------------------------------------------------------------------
 * Quench pull-up
 * ------------------------------------------------------------------------------
-XMQP1   mq_g   senseh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2  l=0.5 ad=1   as=1   pd=5   ps=5
-XMQP2   mq_g   rg_b   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2  l=0.5 ad=1   as=1   pd=5   ps=5
-XMQN1   mq_g   senseh mq_x vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5   as=5   pd=21  ps=21
-XMQN2   mq_x   rg_b   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5   as=5   pd=21  ps=21
-XMQ     anode  mq_g   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=25  as=25  pd=101 ps=101
+XMQP1   mq_g   senseh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=1 as=1 pd=5 ps=5
+XMQP2   mq_g   rg_b   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
+XMQN1   mq_g   senseh mq_x vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=7   as=7   pd=29  ps=29
+XMQN2   mq_x   rg_b   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=7   as=7   pd=29  ps=29
+XMQ     anode  mq_g   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 ad=35  as=35  pd=141 ps=141
 
 * ------------------------------------------------------------------------------
 * Schmitt trigger

@@ -1,0 +1,131 @@
+.. ==============================================================================
+.. design_review.rst : review findings on the plan and their coverage
+.. ==============================================================================
+
+Design review
+=============
+
+1. Findings on the plan
+-----------------------
+
+The plan was reviewed before design work, and the findings below were fixed in
+the plan. Each row names the bench and row of signoff/duiq.toml that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A thick-oxide sense gate trips only at 0.9 V at ss_cold, so quench takes
+       1.6 to 2.0 ns
+     - high
+     - Native sense device (nfet_05v0_nvt) tripping about 0.3 V above the rest
+       level
+     - quench bench, row quench_time at every corner
+   * - 2
+     - Quench plus hold-off plus reset pulse exceeds 6.67 ns, so photons at
+       150 Mcps are lost
+     - high
+     - Cycle budget with a 0.7 ns reset pulse
+     - function bench, rows function_typical and function_corners; reset bench
+       prints reset_pulse_ns
+   * - 3
+     - One-sided quantisation and a half-counted offset put the hold-off under
+       3.6 ns at the slow corners
+     - high
+     - One signed offset budget and a step of at most 0.08 ns
+     - holdoff bench, rows holdoff and holdoff_mismatch; calfront bench, row
+       calfront_offset
+   * - 4
+     - The trim range left out the fixed path, so code 0 was too long for the
+       stretch row
+     - medium
+     - Whole-path budgets at code 0 (ss_hot) and code 127 (ff_cold), and a
+       saturated flag
+     - range bench, rows holdoff_code0 and holdoff_code127; rate bench, row
+       count_rate
+   * - 5
+     - The running bench clock toggles the shifter and flops, so power passes
+       only with the clock stopped
+     - medium
+     - Kit clock gate (sky130_fd_sc_hd__dlclkp_1) on the 1.8 V side, enabled by
+       cal
+     - power bench, row power, with the clock running
+   * - 6
+     - cal crossed unshifted, and the 3.3 V side had no defined power-up state
+     - medium
+     - cal through duiq_lsup, whose output is low without vdd_logic, and a
+       launch flop held idle while cal33 is low
+     - holdoff bench (vdd_logic first) and function bench (vdd first)
+   * - 7
+     - M_R fights M_Q on every reset
+     - medium
+     - M_Q is turned off from the reset gate, one stage ahead of the three-stage
+       M_R driver
+     - reset bench, row reset_time; power bench, row power
+   * - 8
+     - Leakage lifts the resting anode at ff_hot and eats into the sense margin
+     - medium
+     - Resting anode held within 0.1 V of ground
+     - quench bench, row resting_anode
+   * - 9
+     - Co-simulated calibration runs exceed the CI time
+     - medium
+     - Benches save only their timing nodes, and every bench's CPU time is
+       recorded
+     - CPU table of the README, and the CI run time
+
+2. Cases from the second review
+-------------------------------
+
+A second review of the plan raised the following cases. Each was worked
+through against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - duiq_cal's clock either never starts or toggles 20 flops at 250 MHz,
+       which the co-simulation does not charge to the power row
+     - medium
+     - duiq_cal's clock passes through its own kit clock gate, enabled by start
+       or cal. Its synchroniser is cleared while start is low, so a later start
+       is never missed. With both low the flops see no edge. The routed
+       netlist's idle power is not added yet, because the flow is not built
+     - power bench (kit cells of the gate at transistor level); routed idle
+       power on the pending list
+   * - 2
+     - The up-shifters may fail to flip at vdd 3.63 V with vdd_logic 1.62 V,
+       ss, -20 C
+     - medium
+     - duiq_lsup's pull-down is sized for that crossing (2.7 times the
+       cross-coupled PMOS). Its own bench ran there once, outside CI, with a
+       rise of 0.53 ns and a fall of 0.46 ns. Calibration at that crossing is
+       not run yet
+     - shifters bench (outside CI); calibration at the crossing on the pending
+       list
+   * - 3
+     - A final compare at the same period cannot find the nearer code, and a
+       late-resolving sample can split the code
+     - high
+     - The centring compare is dropped, so the quantisation is one full step
+       and the budget is 0.26 ns. One capture flop in duiq_cal reads early a
+       full cycle after the sample edge and alone steers the code
+     - holdoff bench, row holdoff; Icarus testbench tests/cases/tb_duiq_cal.sv
+   * - 4
+     - The hold-off drifts when temperature or supply change after calibration
+     - medium
+     - start can be asserted again at any time and runs a new search. The drift
+       at a fixed code over temperature is not measured yet
+     - on the pending list

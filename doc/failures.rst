@@ -1,0 +1,118 @@
+.. ==============================================================================
+.. failures.rst : design failures met and their fixes
+.. ==============================================================================
+
+Design failures
+===============
+
+Each entry gives the failing case, its cause and the fix. All were found in
+schematic simulations with the kit's models.
+
+1. Core
+-------
+
+1.1 Loop latched at power-up
+   The native sense device leaks while vdd ramps and its PMOS load is still off,
+   so the loop pulls the anode to vdd during the ramp. The hold-off line and
+   reset end this event within a few nanoseconds, so benches place the first
+   photon after the supplies have settled. Not fixed, recorded.
+
+1.2 Loop relatched after every reset
+   The sense node recovered through its weak load in about 2.5 ns, so M_Q
+   turned on again when rst fell. Fixed by a PMOS (XMREARM) that pulls the sense
+   node high while the reset driver is active.
+
+1.3 Schmitt output stuck high
+   A Schmitt with long-channel NMOS (l = 2) did not switch in a transient,
+   because body effect left the middle device with a few nA. The DC sweep had
+   still shown a threshold. Fixed by a three-device NMOS stack at l = 0.5.
+
+1.4 DC sweeps of the Schmitt threshold hopped between states
+   ngspice found the wrong state of the hysteretic Schmitt at some sweep points,
+   which gave thresholds of 0.34 V to 1.68 V. Fixed by two ramped reference
+   cores (bench/schmitt_reference.spice), whose readings are extrapolated to zero
+   slope.
+
+1.5 Quench time over 1.5 ns
+   With the native sense device at w = 2 and a stiff load the sense node fell
+   only when the anode reached about 0.9 V (quench 1.85 ns at tt). Fixed by a
+   wider native device (w = 12, l = 0.9), a weaker load and a 50 um M_Q.
+   Quench is now 1.39 ns at tt and 1.49 ns at ss_cold, with little margin.
+
+1.6 Schmitt delay of 0.73 ns
+   A weak NMOS stack against a strong feedback device made the Schmitt slow,
+   which put the code-0 hold-off over budget. Fixed by widening the stack to
+   1.5 um and reducing the feedback device to 4 um.
+
+1.7 Reset pulse of 2.2 ns
+   The Schmitt rising edge, the mux and the reset driver were minimum size, so
+   the cycle at 150 Mcps exceeded the photon period and two of eight photons
+   were missed. Fixed by widening the Schmitt PMOS, the reset gate, the driver
+   chain, M_R and the mux output stage. The pulse is now 1.36 ns at tt, which
+   is still longer than the 0.7 ns budget.
+
+2. Hold-off line
+----------------
+
+2.1 Code 63 to 64 not monotonic
+   Wire loads of the capacitor bank were clamped to 0.5 to 3 fF and so were not
+   binary. Fixed by a wire estimate of 0.2 fF per unit.
+
+2.2 Code 0 at 2.25 ns at ss_hot
+   One switch per capacitor unit added about 57 fF of fixed drain load. Fixed by
+   one width-scaled switch per bit and more starving current.
+
+3. Calibration front end
+------------------------
+
+3.1 Calibration offset of -0.68 ns, then +0.31 ns, then -0.23 ns
+   The offset follows every change of the Schmitt and mux delays. A four-stage
+   delay sized for a 0.25 ns Schmitt delay was first on the sample clock, then
+   on the launch clock. The sample clock now has no extra stage and a
+   long-channel first inverter (l = 0.8), which gives +0.017 ns at tt. The
+   offset must be measured again after every change of the core.
+
+3.2 The calfront bench sourced a control file
+   ngspice's source command loads a new circuit, after which alterparam found
+   no parameter. Fixed by writing the threshold measures into that deck.
+
+4. Level shifters
+-----------------
+
+4.1 Up-shifter output high without vdd_logic
+   A clamp path (an NMOS gated by vdd, then a PMOS gated by the input) left the
+   output at 2.45 V at tt with vdd_logic absent. Fixed by two gate capacitors
+   that make the latch settle low as vdd ramps.
+
+4.2 Up-shifter output high on a slow vdd ramp
+   With a 2 us ramp at ff_hot the unpowered input buffer lets its output float
+   to about 0.4 V and the 12 um pull-down leaked enough to flip the latch.
+   Fixed by a series NMOS gated by vdd_logic.
+
+4.3 Up-shifter falling delay of 0.66 ns at ss_cold
+   Fixed by a skewed cross-coupled pair, a 6 um NMOS on the x side and a 3 um
+   input PMOS.
+
+5. Calibration logic
+--------------------
+
+5.1 Stand-in decision on the sample edge
+   In the first co-simulation the stand-in delay put code 92 within 1 ps of the
+   sample edge, and the stand-in sweep and the co-simulation disagreed. Fixed by
+   measuring the stand-in's decision point and moving its offset by half a step.
+
+5.2 Testbench reset never fired
+   rst_n initialised to 0 in its declaration gives no falling edge. Fixed by
+   starting rst_n and start as X and driving them low at 100 ps.
+
+5.3 Unknown check in Icarus 13.0
+   $isunknown on a concatenation of wires returned 1 with no X bit. The check
+   uses a reduction XOR compared with 1'bx instead.
+
+6. Power
+--------
+
+6.1 Power of 241 uW at 10 Mcps
+   The anode swings the full 3.3 V through M_Q (about 98 uW), and the wider
+   reset driver, Schmitt and M_R add switching and crowbar current. Open, and
+   listed as pending.
