@@ -46,8 +46,8 @@ XMNLOUT      launch   launch_q vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  
 * ------------------------------------------------------------------------------
 * Sample flop
 * ------------------------------------------------------------------------------
-XMPSAMPLECK1 sample_ckb clk33        vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.8  ad=0.5 as=0.5 pd=3 ps=3
-XMNSAMPLECK1 sample_ckb clk33        vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.8  ad=0.25 as=0.25 pd=2 ps=2
+XMPSAMPLECK1 sample_ckb clk33        vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1.1  ad=0.5 as=0.5 pd=3 ps=3
+XMNSAMPLECK1 sample_ckb clk33        vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=1.1  ad=0.25 as=0.25 pd=2 ps=2
 XMPSAMPLECK2 sample_ckd sample_ckb vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
 XMNSAMPLECK2 sample_ckd sample_ckb vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 
@@ -81,14 +81,14 @@ XMNEOUT2     early33  sample_qb vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 
 * ------------------------------------------------------------------------------
 * Mux
 * ------------------------------------------------------------------------------
-XMPMUXSA     mux_s    sch      vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
-XMPMUXSB     mux_s    cal_b    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
-XMNMUXSA     mux_s    sch      muxs_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
-XMNMUXSB     muxs_x   cal_b    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
-XMPMUXLA     mux_l    launch   vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
-XMPMUXLB     mux_l    cal33    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
-XMNMUXLA     mux_l    launch   muxl_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
-XMNMUXLB     muxl_x   cal33    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
+XMPMUXSA     mux_s    sch      vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
+XMPMUXSB     mux_s    cal_b    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
+XMNMUXSA     mux_s    sch      muxs_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
+XMNMUXSB     muxs_x   cal_b    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
+XMPMUXLA     mux_l    launch   vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
+XMPMUXLB     mux_l    cal33    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
+XMNMUXLA     mux_l    launch   muxl_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
+XMNMUXLB     muxl_x   cal33    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
 XMPMUXOA     sch_int  mux_s    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17
 XMPMUXOB     sch_int  mux_l    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17
 XMNMUXOA     sch_int  mux_s    muxo_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17

@@ -30,7 +30,7 @@ XMQ     anode  mq_g   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 ad=35  as=
 * ------------------------------------------------------------------------------
 XMTP1   sch_p  anode  vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4       l=0.5 ad=2 as=2 pd=9 ps=9
 XMTP2   sch    anode  sch_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=4       l=0.5 ad=2 as=2 pd=9 ps=9
-XMTP3   sch_p  sch    vss   vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XMTP3   sch_p  sch    vss   vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMTN1   sch    anode  sch_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.75 as=0.75 pd=4    ps=4
 XMTN2   sch_n  anode  sch_m vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.75 as=0.75 pd=4    ps=4
 XMTN4   sch_m  anode  vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.75 as=0.75 pd=4    ps=4
@@ -41,10 +41,10 @@ XMTN3   sch_n  sch    vdd   vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=2  
 * ------------------------------------------------------------------------------
 XMGP0   sch_intb sch_int vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4         l=0.5 ad=2 as=2 pd=9 ps=9
 XMGN0   sch_intb sch_int vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5
-XMGP1   rg_b   sch_intb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4      l=0.5 ad=2 as=2 pd=9 ps=9
-XMGP2   rg_b   dly      vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4      l=0.5 ad=2 as=2 pd=9 ps=9
-XMGN1   rg_b   sch_intb rg_x vss sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5 ad=1 as=1 pd=5 ps=5
-XMGN2   rg_x   dly      vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2      l=0.5 ad=1 as=1 pd=5 ps=5
+XMGP1   rg_b   sch_intb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10        l=0.5 ad=5 as=5 pd=21 ps=21
+XMGP2   rg_b   dly      vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10        l=0.5 ad=5 as=5 pd=21 ps=21
+XMGN1   rg_b   sch_intb rg_x vss sky130_fd_pr__nfet_g5v0d10v5 w=5        l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XMGN2   rg_x   dly      vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5         l=0.5 ad=2.5 as=2.5 pd=11 ps=11
 
 * ------------------------------------------------------------------------------
 * Reset driver
