@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from spicerun import CORNERS, TABLES, deck_header, junctions, parse_wrdata, run_ngspice, write_csv
+from spicerun import CORNERS, TABLES, control_block, deck_header, junctions, parse_wrdata, run_ngspice, write_csv
 
 LOADS_FF = (10, 20, 50, 100, 200, 500)
 CURRENTS_UA = (0.5, 1, 2, 5, 10, 20)
@@ -77,14 +77,10 @@ def write_deck(corner):
         probes.append(f"i(vgi{k})")
     lines += [
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"tran 20p {stop_time(corner):g} 0 1n",
-        f"wrdata tran.txt v(in) v(inp) {' '.join(outputs)} {' '.join(probes)}",
-        ".endc",
-        ".end",
+        *control_block(
+            f"tran 20p {stop_time(corner):g} 0 1n",
+            f"wrdata tran.txt v(in) v(inp) {' '.join(outputs)} {' '.join(probes)}",
+        ),
         "",
     ]
     return "\n".join(lines)

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from spicerun import CORNERS, TABLES, deck_header, junctions, parse_wrdata, run_ngspice, write_csv
+from spicerun import CORNERS, TABLES, control_block, deck_header, junctions, parse_wrdata, run_ngspice, write_csv
 
 WIDTH = 5.0
 VDS_STEP = 0.05
@@ -73,16 +73,12 @@ def write_deck(corner):
     gates = " ".join(f"i(vgm_{tag})" for tag in probes)
     lines += [
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"dc vg {VGS_START:g} {vdd:g} {VGS_STEP:g}",
-        f"wrdata dc.txt {drains}",
-        f"tran {RAMP_TIME / 1000:g} {RAMP_TIME:g}",
-        f"wrdata tran.txt {gates}",
-        ".endc",
-        ".end",
+        *control_block(
+            f"dc vg {VGS_START:g} {vdd:g} {VGS_STEP:g}",
+            f"wrdata dc.txt {drains}",
+            f"tran {RAMP_TIME / 1000:g} {RAMP_TIME:g}",
+            f"wrdata tran.txt {gates}",
+        ),
         "",
     ]
     return "\n".join(lines)

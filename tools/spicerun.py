@@ -51,6 +51,11 @@ def deck_header(title, corner):
     ])
 
 
+def control_block(*commands):
+    """A batch .control block that writes wrdata files with names and one scale."""
+    return [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", *commands, ".endc", ".end"]
+
+
 def junctions(w, thick=True):
     """Junction estimate of the project for one MOS of width w (um)."""
     ext = 0.5 if thick else 0.29
