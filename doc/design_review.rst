@@ -1,15 +1,15 @@
 .. ==============================================================================
-.. design_review.rst : review findings on the plan and their coverage
+.. design_review.rst : review findings on the architecture and their coverage
 .. ==============================================================================
 
 Design review
 =============
 
-1. Findings on the plan
+1. Findings on the architecture
 -----------------------
 
-The plan was reviewed before design work, and the findings below were fixed in
-the plan. Each row names the bench and row of signoff/duiq.toml that covers it.
+The architecture was reviewed before design work, and the findings below were fixed in
+the architecture. Each row names the bench and row of signoff/duiq.toml that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ the plan. Each row names the bench and row of signoff/duiq.toml that covers it.
 2. Cases from the second review
 -------------------------------
 
-A second review of the plan raised the following cases. Each was worked
+A second review of the architecture raised the following cases. Each was worked
 through against the design as built.
 
 .. list-table::

@@ -51,9 +51,10 @@ following table lists the ports of the front end.
 
 The table gives every row of the specification with its limit, the figure
 measured at each corner, and the run behind it. Every figure comes from the
-schematic (no layout exists yet), from one `signoff run signoff/duiq.toml`
-on a clean clone of commit 38a9890. Later commits changed comments, tools and
-documents, not the circuits or benches. Corners are tt (3.3 V,
+schematic (no layout exists yet), from `signoff run signoff/duiq.toml` on
+clean clones of commit 38a9890 and of commit 752c9d6 (the whole .ci/run, 700 s
+for the specification rows on 8 cores), which gave identical figures. Later
+commits changed documents only. Corners are tt (3.3 V,
 1.8 V, 27 C), ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and
 ff_hot (3.63 V, 1.98 V, -20 and 85 C). Rows that miss stand in signoff/pending.
 
@@ -73,7 +74,7 @@ ff_hot (3.63 V, 1.98 V, -20 and 85 C). Rows that miss stand in signoff/pending.
 | logic_bench, logic_reset | 0 | | | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | | | | | | not built, pending |
 
-The project adds rows of its own for the budgets of the plan. The following
+The project adds rows of its own for the budgets of the architecture. The following
 table gives them from the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
@@ -129,7 +130,7 @@ enabled by start or cal, so the logic is idle between searches.
 
 The following table gives the CPU time of one run of each bench at tt
 (`signoff sim signoff/duiq.toml BENCH --corner tt`, one ngspice thread), against
-the budget of the plan.
+the budget of the architecture.
 
 | bench | CPU (s) | budget (s) |
 |---|---|---|
@@ -144,8 +145,8 @@ the budget of the plan.
 | calfront | 28 | none |
 
 The function figure was measured at commit 38a9890, the others during design,
-one or two core revisions earlier. The whole `signoff run` took 788 s of wall time on 8 cores,
-with 50 mismatch runs of the holdoff bench.
+one or two core revisions earlier. The whole .ci/run took about 15 minutes on 8 cores, with 50 mismatch runs of
+the holdoff bench.
 
 ## 6. Files
 
