@@ -52,9 +52,9 @@ following table lists the ports of the front end.
 The table gives every row of the specification with its limit, the figure
 measured at each corner, and the run behind it. Every figure comes from the
 schematic (no layout exists yet), from `signoff run signoff/duiq.toml` on
-clean clones of commit 38a9890 and of commit 752c9d6 (the whole .ci/run, 700 s
-for the specification rows on 8 cores), which gave identical figures. Later
-commits changed documents only. Corners are tt (3.3 V,
+clean clones of commits 38a9890, 752c9d6 and 923aeb8 (the last two in the
+whole .ci/run, about 700 s for the specification rows on 8 cores), which gave
+identical figures. Later commits changed documents and tests only. Corners are tt (3.3 V,
 1.8 V, 27 C), ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and
 ff_hot (3.63 V, 1.98 V, -20 and 85 C). Rows that miss stand in signoff/pending.
 
