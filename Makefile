@@ -2,21 +2,50 @@
 # Makefile : build, tables, tests and sign-off of duiq
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/duiq.toml
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
+CONFIG     := signoff/duiq.toml
+CONFIGS    := $(wildcard signoff/*.toml)
+CORE_GDS   := build/gds/duiq_core.gds
 
-.PHONY: all tables run check test clean
+.PHONY: all tables run check test clean layout layout-png crossings holdoff-range shifters
 
-all: build/duiq_cal.vvp
+all: build/duiq_cal.vvp $(CORE_GDS)
 
 build/duiq_cal.vvp: rtl/duiq_cal.sv bench/duiq_cal_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/duiq_core.py
+	$(PYTHON) layout/duiq_core.py $@
+
+layout-png: $(CORE_GDS)
+	$(PYTHON_EXE) tools/layout_png.py $(CORE_GDS) doc/duiq_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Tables and records
+# ------------------------------------------------------------------------------
 tables:
 	$(PYTHON) tools/build_tables.py
 
+crossings: all
+	$(PYTHON) tools/crossings.py
+
+holdoff-range:
+	$(PYTHON) tools/records.py holdoff_range
+
+shifters:
+	$(PYTHON) tools/records.py shifters
+
+# ------------------------------------------------------------------------------
+# Runs, tests and sign-off
+# ------------------------------------------------------------------------------
 run: all
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(PYTHON) tools/plot_waves.py build/signoff/duiq.sim.function/spec/function/tt/function_waves.txt build/function_tt.png
@@ -25,7 +54,10 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 check: test
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=$$?; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -47,7 +47,7 @@ XSPAD  anode cathode trig iav spad
 * ==============================================================================
 * Front end
 * ==============================================================================
-XCORE  anode sch sch_int dly rst vdd vss duiq_core
+XCORE  anode sch sch_int dly rst cal33 vdd vss duiq_core
 XDUT   sch clk33 launch_en33 cal33 rst_sample sch_int early33 vdd vss duiq_calfront
 XHOLD  sch_int dly trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim6 vdd vss duiq_holdoff
 

@@ -69,160 +69,60 @@ set num_threads=1
 * Each code is a fresh run from power-up, so the code never changes mid-event.
 save v(in) v(out) v(vdd) i(Vdut)
 
-* code 0
-alterparam code=0
-reset
-tran 2p 80n 0 20p
-let d = -1
-let r = -1
-let ia = -1
-let ib = -1
-meas tran vtop find v(vdd) at=30n
-let half = vtop/2
-meas tran d trig v(in) val=$&half td=35n fall=1 targ v(out) val=$&half rise=1
-meas tran r trig v(in) val=$&half td=50n rise=1 targ v(out) val=$&half fall=1
-meas tran ia avg i(Vdut) from=25n to=38n
-meas tran ib avg i(Vdut) from=70n to=80n
-set delay0 = $&d
-set recovery0 = $&r
-set idle0a = $&ia
-set idle0b = $&ib
+let delays = vector(128)
+let recoveries = vector(128)
+let idles = vector(128)
+let measure_failures = 0
 
-* code 1
-alterparam code=1
-reset
-tran 2p 80n 0 20p
-let d = -1
-let r = -1
-let ia = -1
-let ib = -1
-meas tran vtop find v(vdd) at=30n
-let half = vtop/2
-meas tran d trig v(in) val=$&half td=35n fall=1 targ v(out) val=$&half rise=1
-meas tran r trig v(in) val=$&half td=50n rise=1 targ v(out) val=$&half fall=1
-meas tran ia avg i(Vdut) from=25n to=38n
-meas tran ib avg i(Vdut) from=70n to=80n
-set delay1 = $&d
-set recovery1 = $&r
-set idle1a = $&ia
-set idle1b = $&ib
+* ------------------------------------------------------------------------------
+* Every code
+* ------------------------------------------------------------------------------
+let code = 0
+while code le 127
+  alterparam code=$&code
+  reset
+  tran 2p 80n 0 20p
 
-* code 63
-alterparam code=63
-reset
-tran 2p 80n 0 20p
-let d = -1
-let r = -1
-let ia = -1
-let ib = -1
-meas tran vtop find v(vdd) at=30n
-let half = vtop/2
-meas tran d trig v(in) val=$&half td=35n fall=1 targ v(out) val=$&half rise=1
-meas tran r trig v(in) val=$&half td=50n rise=1 targ v(out) val=$&half fall=1
-meas tran ia avg i(Vdut) from=25n to=38n
-meas tran ib avg i(Vdut) from=70n to=80n
-set delay63 = $&d
-set recovery63 = $&r
-set idle63a = $&ia
-set idle63b = $&ib
+  let top = -1
+  let d = -1
+  let r = -1
+  let ia = -1
+  let ib = -1
+  meas tran top find v(vdd) at=30n
+  let half = top/2
+  meas tran d trig v(in) val=$&half td=35n fall=1 targ v(out) val=$&half rise=1
+  meas tran r trig v(in) val=$&half td=50n rise=1 targ v(out) val=$&half fall=1
+  meas tran ia avg i(Vdut) from=25n to=38n
+  meas tran ib avg i(Vdut) from=70n to=80n
 
-* code 64
-alterparam code=64
-reset
-tran 2p 80n 0 20p
-let d = -1
-let r = -1
-let ia = -1
-let ib = -1
-meas tran vtop find v(vdd) at=30n
-let half = vtop/2
-meas tran d trig v(in) val=$&half td=35n fall=1 targ v(out) val=$&half rise=1
-meas tran r trig v(in) val=$&half td=50n rise=1 targ v(out) val=$&half fall=1
-meas tran ia avg i(Vdut) from=25n to=38n
-meas tran ib avg i(Vdut) from=70n to=80n
-set delay64 = $&d
-set recovery64 = $&r
-set idle64a = $&ia
-set idle64b = $&ib
+  * no average current is exactly -1 A, so that value marks a failed average
+  if (top lt 1) or (d lt 0) or (r lt 0) or (ia eq -1) or (ib eq -1)
+    let measure_failures = measure_failures + 1
+    echo code $&code: measure failed
+  end
+  let delays[code] = d
+  let recoveries[code] = r
+  let idles[code] = max(abs(ia), abs(ib))
+  let code = code + 1
+end
 
-* code 126
-alterparam code=126
-reset
-tran 2p 80n 0 20p
-let d = -1
-let r = -1
-let ia = -1
-let ib = -1
-meas tran vtop find v(vdd) at=30n
-let half = vtop/2
-meas tran d trig v(in) val=$&half td=35n fall=1 targ v(out) val=$&half rise=1
-meas tran r trig v(in) val=$&half td=50n rise=1 targ v(out) val=$&half fall=1
-meas tran ia avg i(Vdut) from=25n to=38n
-meas tran ib avg i(Vdut) from=70n to=80n
-set delay126 = $&d
-set recovery126 = $&r
-set idle126a = $&ia
-set idle126b = $&ib
-
-* code 127
-alterparam code=127
-reset
-tran 2p 80n 0 20p
-let d = -1
-let r = -1
-let ia = -1
-let ib = -1
-meas tran vtop find v(vdd) at=30n
-let half = vtop/2
-meas tran d trig v(in) val=$&half td=35n fall=1 targ v(out) val=$&half rise=1
-meas tran r trig v(in) val=$&half td=50n rise=1 targ v(out) val=$&half fall=1
-meas tran ia avg i(Vdut) from=25n to=38n
-meas tran ib avg i(Vdut) from=70n to=80n
-set delay127 = $&d
-set recovery127 = $&r
-set idle127a = $&ia
-set idle127b = $&ib
-
-* figures
-let delay0_ns = $delay0*1e9
-let delay1_ns = $delay1*1e9
-let delay64_ns = $delay64*1e9
-let delay126_ns = $delay126*1e9
-let delay127_ns = $delay127*1e9
-let steps = vector(3)
-let steps[0] = $delay1 - $delay0
-let steps[1] = $delay64 - $delay63
-let steps[2] = $delay127 - $delay126
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let steps = delays[1,127] - delays[0,126]
+let delay0_ns = delays[0]*1e9
+let delay1_ns = delays[1]*1e9
+let delay64_ns = delays[64]*1e9
+let delay126_ns = delays[126]*1e9
+let delay127_ns = delays[127]*1e9
 let step_ns = vecmax(abs(steps))*1e9
-let worst_step = vecmin(steps)
-let monotonic = worst_step gt 0
-let recoveries = vector(6)
-let recoveries[0] = $recovery0
-let recoveries[1] = $recovery1
-let recoveries[2] = $recovery63
-let recoveries[3] = $recovery64
-let recoveries[4] = $recovery126
-let recoveries[5] = $recovery127
+let least_step_ns = vecmin(steps)*1e9
+let monotonic = vecmin(steps) gt 0
 let recovery_ns = vecmax(recoveries)*1e9
-let idles = vector(12)
-let idles[0] = abs($idle0a)
-let idles[1] = abs($idle0b)
-let idles[2] = abs($idle1a)
-let idles[3] = abs($idle1b)
-let idles[4] = abs($idle63a)
-let idles[5] = abs($idle63b)
-let idles[6] = abs($idle64a)
-let idles[7] = abs($idle64b)
-let idles[8] = abs($idle126a)
-let idles[9] = abs($idle126b)
-let idles[10] = abs($idle127a)
-let idles[11] = abs($idle127b)
 let static_ua = vecmax(idles)*1e6
-let failed = (vecmin(recoveries) lt 0) or ($delay0 lt 0) or ($delay1 lt 0) or ($delay63 lt 0) or ($delay64 lt 0) or ($delay126 lt 0) or ($delay127 lt 0)
-if failed
-  echo measure failed
-endif
-print delay0_ns delay1_ns delay64_ns delay126_ns delay127_ns step_ns recovery_ns static_ua monotonic
+print measure_failures
+print delay0_ns delay1_ns delay64_ns delay126_ns delay127_ns
+print step_ns least_step_ns monotonic recovery_ns static_ua
 .endc
 
 .end

@@ -25,14 +25,23 @@ Xpixel    anode count clk cal launch_en trim0 trim1 trim2 trim3 trim4 trim5
 * Static logic inputs
 * ------------------------------------------------------------------------------
 * Each code bit follows vdd_logic through 1 kOhm into a kit buffer, as the
-* calibration logic's output drivers would hold it.
-Bbit0     bit0_src 0 V = v(vdd_logic) * {code - 2*floor(code/2)}
-Bbit1     bit1_src 0 V = v(vdd_logic) * {floor(code/2) - 2*floor(code/4)}
-Bbit2     bit2_src 0 V = v(vdd_logic) * {floor(code/4) - 2*floor(code/8)}
-Bbit3     bit3_src 0 V = v(vdd_logic) * {floor(code/8) - 2*floor(code/16)}
-Bbit4     bit4_src 0 V = v(vdd_logic) * {floor(code/16) - 2*floor(code/32)}
-Bbit5     bit5_src 0 V = v(vdd_logic) * {floor(code/32) - 2*floor(code/64)}
-Bbit6     bit6_src 0 V = v(vdd_logic) * {floor(code/64) - 2*floor(code/128)}
+* calibration logic's output drivers would hold it. The bits are plain
+* parameters because ngspice pastes a braced expression into a B source
+* without parentheses.
+.param trim_bit0 = {code - 2*floor(code/2)}
+.param trim_bit1 = {floor(code/2) - 2*floor(code/4)}
+.param trim_bit2 = {floor(code/4) - 2*floor(code/8)}
+.param trim_bit3 = {floor(code/8) - 2*floor(code/16)}
+.param trim_bit4 = {floor(code/16) - 2*floor(code/32)}
+.param trim_bit5 = {floor(code/32) - 2*floor(code/64)}
+.param trim_bit6 = {floor(code/64) - 2*floor(code/128)}
+Bbit0     bit0_src 0 V = v(vdd_logic) * {trim_bit0}
+Bbit1     bit1_src 0 V = v(vdd_logic) * {trim_bit1}
+Bbit2     bit2_src 0 V = v(vdd_logic) * {trim_bit2}
+Bbit3     bit3_src 0 V = v(vdd_logic) * {trim_bit3}
+Bbit4     bit4_src 0 V = v(vdd_logic) * {trim_bit4}
+Bbit5     bit5_src 0 V = v(vdd_logic) * {trim_bit5}
+Bbit6     bit6_src 0 V = v(vdd_logic) * {trim_bit6}
 Rbit0     bit0_src bit0 1k
 Rbit1     bit1_src bit1 1k
 Rbit2     bit2_src bit2 1k

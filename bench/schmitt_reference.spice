@@ -12,9 +12,9 @@ Vreference_slow   reference_slow 0 PWL(0 0 40n 4)
 Vreference_fast   reference_fast 0 PWL(0 0 20n 4)
 
 Xreference_slow   reference_slow reference_sch_slow reference_vdd 0 reference_rst_slow
-+                 reference_vdd 0 duiq_core
++                 0 reference_vdd 0 duiq_core
 Xreference_fast   reference_fast reference_sch_fast reference_vdd 0 reference_rst_fast
-+                 reference_vdd 0 duiq_core
++                 0 reference_vdd 0 duiq_core
 Xload_slow        reference_sch_slow reference_out_slow reference_vdd 0 reference_inverter
 Xload_fast        reference_sch_fast reference_out_fast reference_vdd 0 reference_inverter
 

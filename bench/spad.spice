@@ -1,5 +1,5 @@
 * ==============================================================================
-* spad.spice : SPAD bench model with smooth avalanche latch
+* spad.spice : SPAD bench model with bistable avalanche latch
 * ==============================================================================
 
 * Device figures from "A Compact High-Speed Active Quenching and Recharging
@@ -16,20 +16,29 @@ Cjunc   cathode  anode   10f
 * ------------------------------------------------------------------------------
 * Avalanche latch
 * ------------------------------------------------------------------------------
-* The state node s runs from 0 to 1. A trigger sets it only while the current
-* would exceed the latch current, and it clears once the current falls below it.
-.param vlatch = {ilatch*rd}
-Cstate  s  0  1p
-Bstate  0  s  I = {1p/tau} * ( 0.5*(1+tanh((v(trig)-0.5)/0.05)) * 0.5*(1+tanh((v(cathode)-v(anode)-vbd-vlatch)/0.01)) * (1-v(s))
-+                              - 0.5*(1+tanh((vlatch-(v(cathode)-v(anode)-vbd))/0.01)) * v(s) )
-Rstate  s  0  1e12
+* The state s grows toward 1 while the trigger is high or the avalanche current
+* is above the latch current, and decays toward 0 otherwise. The comparison is
+* only 2 uA wide, so any state between the two ends is unstable and a trigger
+* on the latch-off edge ends either fully latched or with no current. It is
+* centred 5 uA low because the latched state then ends at 100.6 uA.
+.param rate     = {1p/tau}
+.param width_ua = {0.02e6*ilatch}
+.param centre_ua = {0.95e6*ilatch}
+Bover   over   0  V = max(v(cathode)-v(anode)-vbd, 0)
+Bfull   full   0  V = 1e6*v(over)/rd
+Bgate   gate   0  V = 0.5*(1+tanh((v(trig)-0.5)/0.05)) * 0.5*(1+tanh((v(cathode)-v(anode)-vbd)/0.01))
+Babove  above  0  V = 0.5*(1+tanh((v(s)*v(full)-centre_ua)/width_ua))
+Cstate  s      0  1p
+Bstate  0      s  I = rate * ( (1-v(s)) * (v(gate) + v(above) - v(gate)*v(above))
++                              - v(s) * (1-v(above)) * (1-v(gate)) )
+Rstate  s      0  1e12
 
 * ------------------------------------------------------------------------------
 * Avalanche current
 * ------------------------------------------------------------------------------
-Bavalanche  cathode  anode  I = v(s) * max(v(cathode)-v(anode)-vbd, 0) / rd
+Bavalanche  cathode  anode  I = 1e-6 * v(s) * v(full)
 
 * Current readout in uA, as a voltage on iav
-Breadout  iav  0  V = 1e6 * v(s) * max(v(cathode)-v(anode)-vbd, 0) / rd
+Breadout    iav      0      V = v(s) * v(full)
 
 .ends spad

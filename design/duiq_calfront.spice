@@ -46,8 +46,14 @@ XMNLOUT      launch   launch_q vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  
 * ------------------------------------------------------------------------------
 * Sample flop
 * ------------------------------------------------------------------------------
-XMPSAMPLECK1 sample_ckb clk33        vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1.1  ad=0.5 as=0.5 pd=3 ps=3
-XMNSAMPLECK1 sample_ckb clk33        vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=1.1  ad=0.25 as=0.25 pd=2 ps=2
+* Two more stages delay the sample edge by 0.12 ns at tt, which centres the
+* offset because they scale over corners as the launch flop does.
+XMPSDELAY1   sample_db  clk33        vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
+XMNSDELAY1   sample_db  clk33        vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
+XMPSDELAY2   sample_d   sample_db    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
+XMNSDELAY2   sample_d   sample_db    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
+XMPSAMPLECK1 sample_ckb sample_d     vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.8  ad=0.5 as=0.5 pd=3 ps=3
+XMNSAMPLECK1 sample_ckb sample_d     vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.8  ad=0.25 as=0.25 pd=2 ps=2
 XMPSAMPLECK2 sample_ckd sample_ckb vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
 XMNSAMPLECK2 sample_ckd sample_ckb vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 
@@ -81,18 +87,18 @@ XMNEOUT2     early33  sample_qb vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 
 * ------------------------------------------------------------------------------
 * Mux
 * ------------------------------------------------------------------------------
-XMPMUXSA     mux_s    sch      vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
-XMPMUXSB     mux_s    cal_b    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
-XMNMUXSA     mux_s    sch      muxs_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
-XMNMUXSB     muxs_x   cal_b    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
+XMPMUXSA     mux_s    sch      vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5                 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+XMPMUXSB     mux_s    cal_b    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5                 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+XMNMUXSA     mux_s    sch      muxs_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5                 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+XMNMUXSB     muxs_x   cal_b    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5                 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
 XMPMUXLA     mux_l    launch   vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
 XMPMUXLB     mux_l    cal33    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
 XMNMUXLA     mux_l    launch   muxl_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
 XMNMUXLB     muxl_x   cal33    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=4          l=0.5 ad=2 as=2 pd=9 ps=9
-XMPMUXOA     sch_int  mux_s    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17
-XMPMUXOB     sch_int  mux_l    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17
-XMNMUXOA     sch_int  mux_s    muxo_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17
-XMNMUXOB     muxo_x   mux_l    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=8          l=0.5 ad=4 as=4 pd=17 ps=17
+XMPMUXOA     sch_int  mux_s    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=5                   l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XMPMUXOB     sch_int  mux_l    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=5                   l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XMNMUXOA     sch_int  mux_s    muxo_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=5                   l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XMNMUXOB     muxo_x   mux_l    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=5                   l=0.5 ad=2.5 as=2.5 pd=11 ps=11
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -115,6 +121,8 @@ Cw_sample_sa   sample_sa   vss 0.5f
 Cw_sample_sf   sample_sf   vss 0.5f
 Cw_samplem_x   samplem_x   vss 0.5f
 Cw_samples_x   samples_x   vss 0.5f
+Cw_sample_db   sample_db   vss 0.5f
+Cw_sample_d    sample_d    vss 0.5f
 Cw_sample_ckb  sample_ckb  vss 1f
 Cw_sample_ckd  sample_ckd  vss 1f
 Cw_sample_mb   sample_mb   vss 1f

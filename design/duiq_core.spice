@@ -2,78 +2,93 @@
 * duiq_core.spice : sense, quench, Schmitt and reset core
 * ==============================================================================
 
-.subckt duiq_core anode sch sch_int dly rst vdd vss
+.subckt duiq_core anode sch sch_int dly rst cal33 vdd vss
 
 * ------------------------------------------------------------------------------
 * Sense stage
 * ------------------------------------------------------------------------------
-XMSENSE sns    anode vss vss sky130_fd_pr__nfet_05v0_nvt  w=12   l=0.9 ad=6    as=6    pd=25   ps=25  $ 7 uA/um at 0.3 V, gm/ID table; 82 uA trips the loop
-XMLOAD  sns    vss   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=6   ad=1.26 as=1.26 pd=6.04 ps=6.04  $ weak load, DC trip 0.2 to 0.3 V over corners
-XMS     anode  sns   rest vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ minimum, off once sns falls
-XMT     rest   rest  vss vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=0.9 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ native diode, holds the rest level near 0 V
-XMREARM sns    drv2  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.5  as=0.5  pd=3    ps=3  $ restores sns during reset
+XMSENSE  sns      anode    foot   vss sky130_fd_pr__nfet_05v0_nvt  w=20   l=0.9 ad=3.100  as=4.650  pd=21.24  ps=31.86    $ 7 uA/um at 0.3 V, gm/ID table; trips the loop near 0.3 V
+XMFOOT   foot     rst_n    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=1.860  as=2.790  pd=13.24  ps=19.86    $ 20 mV drop at trip; cuts the sense stage during reset
+XMLOAD   sns      vss      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=6   ad=0.781  as=0.781  pd=5.66   ps=5.66     $ weak load, DC trip 0.2 to 0.3 V over corners
+XMS      anode    sns      rest   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ minimum, off once sns falls
+XMT      rest     rest     vss    vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=0.9 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ native diode, holds the rest level near 0 V
+XMREARM  sns      rst_n    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62        $ sns above the inverter trip before rst_n rises
 
-XMSP    senseh sns   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=2   as=2   pd=9   ps=9  $ drives the NAND of M_Q
-XMSN    senseh sns   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1   as=1   pd=5   ps=5  $ drives the NAND of M_Q
+XMSP     senseh   sns      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.240  as=1.240  pd=8.62   ps=8.62        $ skewed 10:1, senseh rises early on a falling sns
+XMSN     senseh   sns      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ minimum, keeps the trip high
+XMSR     senseh   rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62        $ clears senseh during reset
 
 * ------------------------------------------------------------------------------
 * Quench pull-up
 * ------------------------------------------------------------------------------
-XMQP1   mq_g   senseh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=1 as=1 pd=5 ps=5  $ releases M_Q after the event
-XMQP2   mq_g   rg_b   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33  $ turns M_Q off ahead of M_R, 16 um against 100 fF
-XMQN1   mq_g   senseh mq_x vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=7   as=7   pd=29  ps=29  $ pulls mq_g in 0.2 ns
-XMQN2   mq_x   rg_b   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=7   as=7   pd=29  ps=29  $ series pair with XMQN1
-XMQ     anode  mq_g   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 ad=35  as=35  pd=141 ps=141  $ 7.6 mA at ss_cold (109 uA/um), quench under 1.5 ns
+* mq_g = nand(senseh, rg_b, rst_n). rg_b turns M_Q off ahead of M_R. rst_n
+* keeps it off until rst has fallen and sns has been re-armed, because the kill
+* latch ends the reset while the anode is still close to the sense trip.
+XMQP1    mq_g     senseh   vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.465  pd=3.62   ps=3.62        $ holds M_Q off between events
+XMQP2    mq_g     rg_b     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=2.480  pd=8.62   ps=17.24    $ M_Q off two stages before M_R turns on
+XMQP3    mq_g     rst_n    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62        $ holds only, no edge to drive
+XMQN1    mq_g     senseh   mq_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=2.480  as=1.860  pd=17.24  ps=12.93    $ last input nearest the output
+XMQN2    mq_x     rg_b     mq_y   vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=1.860  as=1.860  pd=12.93  ps=12.93    $ three-stack, mq_g falls in 0.15 ns
+XMQN3    mq_y     rst_n    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=1.860  as=2.480  pd=12.93  ps=17.24    $ three-stack, mq_g falls in 0.15 ns
+XMQ      anode    mq_g     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=56   l=0.5 ad=8.680  as=10.416 pd=59.10  ps=70.92      $ 6 mA at ss_hot, 120 uA/um; larger costs power in mq_g
 
 * ------------------------------------------------------------------------------
 * Schmitt trigger
 * ------------------------------------------------------------------------------
-XMTP1   sch_p  anode  vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4       l=0.5 ad=2 as=2 pd=9 ps=9  $ sets the lower threshold and the rise
-XMTP2   sch    anode  sch_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=4       l=0.5 ad=2 as=2 pd=9 ps=9  $ sets the lower threshold and the rise
-XMTP3   sch_p  sch    vss   vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ weak feedback, higher lower threshold
-XMTN1   sch    anode  sch_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.75 as=0.75 pd=4    ps=4  $ three-stack, upper threshold 0.8 vdd
-XMTN2   sch_n  anode  sch_m vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.75 as=0.75 pd=4    ps=4  $ three-stack, upper threshold 0.8 vdd
-XMTN4   sch_m  anode  vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.75 as=0.75 pd=4    ps=4  $ three-stack, upper threshold 0.8 vdd
-XMTN3   sch_n  sch    vdd   vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=2    as=2    pd=9    ps=9  $ feedback, ratio 2.7 to the stack
+XMTP1    sch_p    anode    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.465  as=0.930  pd=3.31   ps=6.62        $ sets the lower threshold and the rise
+XMTP2    sch      anode    sch_p  vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.465  pd=6.62   ps=3.31        $ sets the lower threshold and the rise
+XMTP3    sch_p    sch      vss    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ weak feedback, higher lower threshold
+XMTN1    sch      anode    sch_n  vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.233  pd=3.62   ps=1.81        $ three-stack against XMTN3
+XMTN2    sch_n    anode    sch_m  vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.233  as=0.233  pd=1.81   ps=1.81        $ three-stack against XMTN3
+XMTN4    sch_m    anode    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.233  as=0.465  pd=1.81   ps=3.62        $ three-stack against XMTN3
+XMTN3    sch_n    sch      vdd    vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4  l=0.5 ad=0.744  as=0.744  pd=5.42   ps=5.42      $ ratio 1.6 to the stack, upper threshold 2.3 V at ss_hot
 
 * ------------------------------------------------------------------------------
 * Reset gate
 * ------------------------------------------------------------------------------
-XMGP0   sch_intb sch_int vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4         l=0.5 ad=2 as=2 pd=9 ps=9  $ sch_int inverter
-XMGN0   sch_intb sch_int vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2       l=0.5 ad=1 as=1 pd=5 ps=5  $ sch_int inverter
-XMGP1   rg_b   sch_intb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10        l=0.5 ad=5 as=5 pd=21 ps=21  $ fast rg_b rise ends the reset pulse
-XMGP2   rg_b   dly      vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10        l=0.5 ad=5 as=5 pd=21 ps=21  $ fast rg_b rise ends the reset pulse
-XMGN1   rg_b   sch_intb rg_x vss sky130_fd_pr__nfet_g5v0d10v5 w=5        l=0.5 ad=2.5 as=2.5 pd=11 ps=11  $ series pair, rg_b fall starts reset
-XMGN2   rg_x   dly      vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5         l=0.5 ad=2.5 as=2.5 pd=11 ps=11  $ series pair, rg_b fall starts reset
+XMGP0    sch_intb sch_int  vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.465  pd=6.62   ps=3.31  
+XMGN0    sch_intb sch_int  vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.465  pd=3.62   ps=3.62  
+XMGP1    rg_b     sch_intb vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62       $ releases M_Q's gate in calibration
+XMGP2    rg_b     dly      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=1.395  pd=6.62   ps=9.93  
+XMGN1    rg_b     sch_intb rg_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=0.775  as=1.163  pd=5.62   ps=8.43       $ series pair, rg_b fall starts reset
+XMGN2    rg_x     dly      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=1.163  as=0.775  pd=8.43   ps=5.62       $ series pair, rg_b fall starts reset
+
+* ------------------------------------------------------------------------------
+* Kill latch
+* ------------------------------------------------------------------------------
+* killb = not(dly and cal_b and (rst or kill)). Set by rst, so the pulse runs
+* once round the last two driver stages and tracks M_R's speed. Cleared by dly
+* falling, and held clear in calibration, where rst must last until launch
+* returns.
+XMKCP    cal_b    cal33    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.260  as=0.260  pd=2.30   ps=2.30  
+XMKCN    cal_b    cal33    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.065  pd=1.46   ps=0.73  
+
+XMKN1    killb    dly      kn_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.465  pd=6.62   ps=3.31        $ three-stack, killb falls 0.1 ns after rst
+XMKN2    kn_x     cal_b    kn_y   vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.465  as=0.465  pd=3.31   ps=3.31        $ three-stack, killb falls 0.1 ns after rst
+XMKN3    kn_y     rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.465  as=0.930  pd=3.31   ps=6.62        $ three-stack, killb falls 0.1 ns after rst
+XMKN4    kn_y     kill     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.065  pd=1.46   ps=0.73     $ keeper
+XMKP1    killb    dly      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.155  as=0.310  pd=1.31   ps=2.62  
+XMKP2    killb    cal_b    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.155  as=0.310  pd=1.31   ps=2.62  
+XMKP3    killb    rst      kp_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.065  pd=1.46   ps=0.73     $ keeper
+XMKP4    kp_x     kill     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.065  as=0.130  pd=0.73   ps=1.46     $ keeper
+XMKIP    kill     killb    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=0.620  as=0.930  pd=4.62   ps=6.93        $ drives 12 um of drv1 gates
+XMKIN    kill     killb    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62  
 
 * ------------------------------------------------------------------------------
 * Reset driver
 * ------------------------------------------------------------------------------
-XMD1P   drv1   rg_b   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4      l=0.5 ad=2 as=2 pd=9 ps=9  $ taper 1
-XMD1N   drv1   rg_b   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2      l=0.5 ad=1 as=1 pd=5 ps=5  $ taper 1
-XMD2P   drv2   drv1   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12     l=0.5 ad=6 as=6 pd=25 ps=25  $ taper 3
-XMD2N   drv2   drv1   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6      l=0.5 ad=3 as=3 pd=13 ps=13  $ taper 3
-XMD3P   rst    drv2   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24    l=0.5 ad=12 as=12 pd=49 ps=49  $ taper 6 into the M_R gate
-XMD3N   rst    drv2   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12     l=0.5 ad=6 as=6 pd=25 ps=25  $ ends the reset pulse
-XMR     anode  rst    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40    l=0.5 ad=20 as=20 pd=81 ps=81  $ 11 mA at ss_cold (279 uA/um), reset under 0.5 ns
+* drv1 = nor(rg_b, kill)
+XMD1P    drv1     rg_b     drv1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=1.860  pd=9.24   ps=13.86      $ series pair, taper 1
+XMD1K    drv1_p   kill     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=1.550  pd=9.24   ps=11.55      $ series pair, taper 1
+XMD1N    drv1     rg_b     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.620  as=0.310  pd=4.62   ps=2.31  
+XMD1L    drv1     kill     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=0.620  as=0.930  pd=4.62   ps=6.93        $ ends the reset pulse
+XMD2P    drv2     drv1     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=1.860  pd=9.24   ps=13.86    $ taper 2.5
+XMD2N    drv2     drv1     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=0.620  as=1.240  pd=4.62   ps=9.24        $ taper 2.5
+XMD3P    rst      drv2     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=18   l=0.5 ad=2.790  as=3.720  pd=19.86  ps=26.48    $ taper 4.5 into the M_R gate
+XMD3N    rst      drv2     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=9    l=0.5 ad=1.860  as=1.860  pd=13.24  ps=13.24    $ ends the reset pulse
+XMR      anode    rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=40   l=0.5 ad=6.200  as=7.750  pd=42.48  ps=53.10    $ 11 mA at ss_cold (279 uA/um), reset under 0.5 ns
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-Cw_anode    anode    vss 5f
-Cw_sns      sns      vss 1f
-Cw_rest     rest     vss 0.5f
-Cw_senseh   senseh   vss 1f
-Cw_mq_g     mq_g     vss 3f
-Cw_mq_x     mq_x     vss 0.5f
-Cw_sch_p    sch_p    vss 0.5f
-Cw_sch_n    sch_n    vss 0.5f
-Cw_sch_m    sch_m    vss 0.5f
-Cw_sch_intb sch_intb vss 1f
-Cw_rg_b     rg_b     vss 2f
-Cw_rg_x     rg_x     vss 0.5f
-Cw_drv1     drv1     vss 1f
-Cw_drv2     drv2     vss 2f
-Cw_rst      rst      vss 3f
+XMHP     rst_n    rst      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.6  l=0.5 ad=0.186  as=0.186  pd=1.82   ps=1.82      $ slow rise, M_Q is released 0.3 ns after rst falls
+XMHN     rst_n    rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62        $ cuts the sense stage early in the pulse
 
 .ends duiq_core

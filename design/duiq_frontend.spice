@@ -34,7 +34,7 @@ Xup_trim6    trim6     trim33_6    vdd_logic vdd vss duiq_lsup
 * ------------------------------------------------------------------------------
 * Timing path
 * ------------------------------------------------------------------------------
-Xcore        anode sch sch_int dly rst vdd vss duiq_core
+Xcore        anode sch sch_int dly rst cal33 vdd vss duiq_core
 Xcalfront    sch clk33 launch_en33 cal33 rst sch_int early33 vdd vss duiq_calfront
 Xholdoff     sch_int dly trim33_0 trim33_1 trim33_2 trim33_3 trim33_4 trim33_5
 +            trim33_6 vdd vss duiq_holdoff
@@ -49,6 +49,7 @@ Xdown_early  early33 early vdd_logic vss duiq_lsdown
 * Wire estimates
 * ------------------------------------------------------------------------------
 * The 3.3 V nets run about 20 um across the pixel, the trim bus about 10 um.
+Cw_anode       anode       vss 5f
 Cw_gclk        gclk        vss 1f
 Cw_clk33       clk33       vss 3f
 Cw_cal33       cal33       vss 3f
