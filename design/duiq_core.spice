@@ -8,7 +8,7 @@
 * Sense stage
 * ------------------------------------------------------------------------------
 XMSENSE  sns      anode    foot   vss sky130_fd_pr__nfet_05v0_nvt  w=20   l=0.9 ad=3.100  as=4.650  pd=21.24  ps=31.86    $ 7 uA/um at 0.3 V, gm/ID table; trips the loop near 0.3 V
-XMFOOT   foot     rst_n    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=1.860  as=2.790  pd=13.24  ps=19.86    $ 20 mV drop at trip; cuts the sense stage during reset
+XMFOOT   foot     rst_n    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=2.480  as=2.480  pd=17.24  ps=17.24     $ 20 mV drop at trip; cuts the sense stage during reset
 XMLOAD   sns      vss      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=6   ad=0.781  as=0.781  pd=5.66   ps=5.66     $ weak load, DC trip 0.2 to 0.3 V over corners
 XMS      anode    sns      rest   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ minimum, off once sns falls
 XMT      rest     rest     vss    vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=0.9 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ native diode, holds the rest level near 0 V
@@ -16,7 +16,7 @@ XMREARM  sns      rst_n    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 
 
 XMSP     senseh   sns      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.240  as=1.240  pd=8.62   ps=8.62        $ skewed 10:1, senseh rises early on a falling sns
 XMSN     senseh   sns      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ minimum, keeps the trip high
-XMSR     senseh   rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62        $ clears senseh during reset
+XMSR     senseh   rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.155  pd=2.62   ps=1.31          $ clears senseh during reset
 
 * ------------------------------------------------------------------------------
 * Quench pull-up
@@ -46,12 +46,12 @@ XMTN3    sch_n    sch      vdd    vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4  l=0.5 
 * ------------------------------------------------------------------------------
 * Reset gate
 * ------------------------------------------------------------------------------
-XMGP0    sch_intb sch_int  vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.465  pd=6.62   ps=3.31  
+XMGP0    sch_intb sch_int  vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62    
 XMGN0    sch_intb sch_int  vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.465  pd=3.62   ps=3.62  
-XMGP1    rg_b     sch_intb vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62       $ releases M_Q's gate in calibration
-XMGP2    rg_b     dly      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=1.395  pd=6.62   ps=9.93  
-XMGN1    rg_b     sch_intb rg_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=0.775  as=1.163  pd=5.62   ps=8.43       $ series pair, rg_b fall starts reset
-XMGN2    rg_x     dly      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=1.163  as=0.775  pd=8.43   ps=5.62       $ series pair, rg_b fall starts reset
+XMGP1    rg_b     sch_intb vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=1.395  pd=6.62   ps=9.93         $ releases M_Q's gate in calibration
+XMGP2    rg_b     dly      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=1.395  pd=6.62   ps=9.93    
+XMGN1    rg_b     sch_intb rg_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=1.550  as=0.775  pd=10.62  ps=5.31         $ series pair, rg_b fall starts reset
+XMGN2    rg_x     dly      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=0.775  as=1.550  pd=5.31   ps=10.62        $ series pair, rg_b fall starts reset
 
 * ------------------------------------------------------------------------------
 * Kill latch
@@ -71,24 +71,24 @@ XMKP1    killb    dly      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 
 XMKP2    killb    cal_b    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.155  as=0.310  pd=1.31   ps=2.62  
 XMKP3    killb    rst      kp_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.065  pd=1.46   ps=0.73     $ keeper
 XMKP4    kp_x     kill     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.065  as=0.130  pd=0.73   ps=1.46     $ keeper
-XMKIP    kill     killb    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=0.620  as=0.930  pd=4.62   ps=6.93        $ drives 12 um of drv1 gates
+XMKIP    kill     killb    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.240  as=1.240  pd=8.62   ps=8.62          $ drives 12 um of drv1 gates
 XMKIN    kill     killb    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62  
 
 * ------------------------------------------------------------------------------
 * Reset driver
 * ------------------------------------------------------------------------------
 * drv1 = nor(rg_b, kill)
-XMD1P    drv1     rg_b     drv1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=1.860  pd=9.24   ps=13.86      $ series pair, taper 1
-XMD1K    drv1_p   kill     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=1.550  pd=9.24   ps=11.55      $ series pair, taper 1
-XMD1N    drv1     rg_b     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.620  as=0.310  pd=4.62   ps=2.31  
-XMD1L    drv1     kill     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=0.620  as=0.930  pd=4.62   ps=6.93        $ ends the reset pulse
-XMD2P    drv2     drv1     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=1.860  pd=9.24   ps=13.86    $ taper 2.5
-XMD2N    drv2     drv1     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=0.620  as=1.240  pd=4.62   ps=9.24        $ taper 2.5
-XMD3P    rst      drv2     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=18   l=0.5 ad=2.790  as=3.720  pd=19.86  ps=26.48    $ taper 4.5 into the M_R gate
-XMD3N    rst      drv2     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=9    l=0.5 ad=1.860  as=1.860  pd=13.24  ps=13.24    $ ends the reset pulse
+XMD1P    drv1     rg_b     drv1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=1.860  pd=8.62   ps=12.93       $ series pair, taper 1
+XMD1K    drv1_p   kill     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.860  as=1.240  pd=12.93  ps=8.62        $ series pair, taper 1
+XMD1N    drv1     rg_b     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.620  as=0.620  pd=4.62   ps=4.62  
+XMD1L    drv1     kill     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.240  as=1.240  pd=8.62   ps=8.62          $ ends the reset pulse
+XMD2P    drv2     drv1     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=2.480  pd=8.62   ps=17.24     $ taper 2.5
+XMD2N    drv2     drv1     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.240  as=1.240  pd=8.62   ps=8.62          $ taper 2.5
+XMD3P    rst      drv2     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=18   l=0.5 ad=2.790  as=4.185  pd=19.24  ps=28.86     $ taper 4.5 into the M_R gate
+XMD3N    rst      drv2     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=9    l=0.5 ad=1.395  as=2.790  pd=9.62   ps=19.24     $ ends the reset pulse
 XMR      anode    rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=40   l=0.5 ad=6.200  as=7.750  pd=42.48  ps=53.10    $ 11 mA at ss_cold (279 uA/um), reset under 0.5 ns
 
 XMHP     rst_n    rst      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.6  l=0.5 ad=0.186  as=0.186  pd=1.82   ps=1.82      $ slow rise, M_Q is released 0.3 ns after rst falls
-XMHN     rst_n    rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62        $ cuts the sense stage early in the pulse
+XMHN     rst_n    rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.155  pd=2.62   ps=1.31          $ cuts the sense stage early in the pulse
 
 .ends duiq_core

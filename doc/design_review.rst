@@ -129,3 +129,81 @@ through against the design as built.
      - start can be asserted again at any time and runs a new search. The drift
        at a fixed code over temperature is not measured yet
      - on the pending list
+
+3. Findings on the first circuit
+--------------------------------
+
+The first circuit was reviewed against the architecture after its landing.
+Each finding below names the bench and row of signoff/duiq.toml (or the record
+or list item) that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - A 1.69 ns reset pulse at ss_hot delays each photon that lands in it, and
+       the fifth of eight photons at 150 Mcps is lost
+     - high
+     - Kill latch inside duiq_core, set by rst and cleared by dly falling; the
+       pulse is 0.48 ns at tt and 0.65 ns at ss_hot on the schematic
+     - function bench, row function_corners; reset bench, rows reset_pulse and
+       reset_margin; phase bench, row phase_errors
+   * - 2
+     - A short pulse releases M_Q while the anode is still near the sense trip,
+       so the loop latches again and the pixel free-runs
+     - high
+     - M_Q's gate stack takes rst_n, which rises only after rst has fallen and
+       senseh is low; the sense stage is re-armed behind a footer during reset
+     - phase bench (photon at rst falling and after re-arm), row phase_errors;
+       function bench, row function_corners
+   * - 3
+     - A one-shot active in calibration clears every kept trial, and the code
+       ends at 0
+     - high
+     - cal33 holds the kill latch clear, so rst lasts until launch returns
+     - holdoff bench, rows holdoff and holdoff_mismatch at every corner
+   * - 4
+     - Quench of 1.48 ns at ss_hot on the schematic leaves no room for wiring
+     - high
+     - Skewed sense inverter, wider native device, lower Schmitt threshold
+       (2.30 V at ss_hot, latch-off level 2.19 V); 1.35 ns at ss_hot, against
+       the 1.2 ns budget
+     - quench bench, row quench_time; extracted core row core_quench of
+       signoff/duiq_core.toml; quench_budget and layout on signoff/pending
+   * - 5
+     - cal changing within an event cuts a count pulse short or adds one
+     - medium
+     - cal33 reaches the count gate through a latch that is open only while
+       sch is high
+     - phase bench (cal entry cases), row phase_errors; record
+       doc/records/shifters.rst
+   * - 6
+     - The SPAD bench model stays part latched below the latch current and
+       gives an extra count
+     - medium
+     - Bistable state that grows above the latch current and decays below it
+     - tests/test_spad.py (triggers on the latch-off edge); phase bench
+   * - 7
+     - The static-code fixture sets wrong bits, because ngspice pastes braced
+       text into a B source without parentheses
+     - medium
+     - Each bit is a plain parameter; codes 85 and 42 are read back through
+       the up-shifters
+     - readback bench, row readback_errors at every corner
+   * - 8
+     - The hold-off drifts with temperature and supply after calibration
+     - medium
+     - start can be asserted again; the drift is not measured yet
+     - holdoff_drift on signoff/pending
+   * - 9
+     - Power had 2 % margin
+     - medium
+     - The power bench prints idle_ua and energy_pj; 197.6 uW at tt on the
+       schematic after the speed-up, against the 180 uW aim
+     - power bench, row power; power_aim on signoff/pending

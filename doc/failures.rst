@@ -48,8 +48,48 @@ schematic simulations with the kit's models.
    The Schmitt rising edge, the mux and the reset driver were minimum size, so
    the cycle at 150 Mcps exceeded the photon period and two of eight photons
    were missed. Fixed by widening the Schmitt PMOS, the reset gate, the driver
-   chain, M_R and the mux output stage. The pulse is now 1.36 ns at tt, which
-   is still longer than the 0.7 ns budget.
+   chain, M_R and the mux output stage. The pulse was then 1.36 ns at tt and
+   1.69 ns at ss_hot, and one photon of eight was lost at ss_hot. Fixed by the
+   kill latch (1.8).
+
+1.8 Kill latch on the reset gate gave a 1.0 ns pulse
+   The first kill latch pulled rg_b high, and rg_b carries about 50 fF of M_Q
+   gate stack and driver input, so the loop through it took 1.0 ns at ss_hot.
+   Fixed by ending the pulse at drv1 (drv1 = nor(rg_b, kill)), two stages from
+   rst. The pulse is 0.48 ns at tt and 0.65 ns at ss_hot.
+
+1.9 M_Q released into a tripped loop
+   With the short pulse, rst_n rose while senseh was still high, because the
+   skewed sense inverter pulls senseh down through a 0.42 um device. M_Q then
+   turned on part way and the anode lifted after each reset. Fixed by XMSR,
+   which clears senseh while rst is high, and a weak rst_n pull-up (XMHP), so
+   M_Q is released about 0.35 ns after rst falls, once senseh is low.
+
+1.10 Re-arm fought the sense device for 1.4 pJ an event
+   The re-arm devices pull sns up from the start of reset, while the anode is
+   still high and the native device conducts several milliamperes. Fixed by a
+   footer (XMFOOT) on the sense device, off while rst_n is low.
+
+1.11 Pixel free-ran with the footer
+   With the footer off, the 1 um re-arm device had to charge sns and the
+   footer node together and was still low when the pulse ended, so the loop
+   latched again after every reset. Fixed by a 3 um re-arm device.
+
+1.12 Schematic quench over the 1.2 ns budget
+   The architecture asks for 1.2 ns on the schematic so that the wiring has
+   0.3 ns. The recorded attempts at ss_hot were: a skewed sense inverter with a
+   24 um native device (1.48 to 1.37 ns); a lower Schmitt threshold, 2.30 V at
+   ss_hot with the latch-off level at 2.19 V (1.32 ns); an early pull-up driven
+   straight from sns (no gain, its gate loads sns); a cascode on the sense
+   device (1.40 ns, worse); wider M_Q and gate stack (1.30 ns). The power trims
+   of 1.13 brought it back to 1.35 ns. Open, and listed.
+
+1.13 Power of 232 uW after the speed-up
+   The wider native device, the re-arm fight and the kill latch raised the
+   energy from 18.3 to 21.7 pJ an event at code 0. Fixed by the footer (1.10),
+   a smaller Schmitt, reset gate, gate stack and driver, a 56 um M_Q and the
+   drawn junction areas. The power is 197.6 uW at tt on the schematic, against
+   the 180 uW aim. Open against the aim, and listed.
 
 2. Hold-off line
 ----------------
@@ -72,7 +112,13 @@ schematic simulations with the kit's models.
    long-channel first inverter (l = 0.8), which gives +0.017 ns at tt. The
    offset must be measured again after every change of the core.
 
-3.2 The calfront bench sourced a control file
+3.2 Calibration offset of +0.10 to +0.20 ns after the faster Schmitt
+   The Schmitt path lost 0.2 ns when the core was sped up. Fixed by a smaller
+   sch-side mux gate and two inverters on the sample clock with a first stage
+   of l = 0.8, because they scale over corners as the launch flop does. The
+   offset is -0.037 to +0.036 ns over the five corners.
+
+3.3 The calfront bench sourced a control file
    ngspice's source command loads a new circuit, after which alterparam found
    no parameter. Fixed by writing the threshold measures into that deck.
 
@@ -114,5 +160,30 @@ schematic simulations with the kit's models.
 
 6.1 Power of 241 uW at 10 Mcps
    The anode swings the full 3.3 V through M_Q (about 98 uW), and the wider
-   reset driver, Schmitt and M_R add switching and crowbar current. Open, and
-   listed as pending.
+   reset driver, Schmitt and M_R add switching and crowbar current. Fixed in the
+   first circuit at 196 uW, and again after the speed-up (1.13).
+
+7. Count output and bench model
+-------------------------------
+
+7.1 Count cut or added at calibration edges
+   count = nor(sch, cal33) left a runt when cal33 rose 0.2 ns after sch fell,
+   and gave a count for a photon of the last calibration cycle when cal33
+   fell. Fixed by a latch that passes cal33 only while sch is high. The phase
+   bench holds both cases.
+
+7.2 SPAD model held a current below the latch current
+   A trigger on the latch-off edge left the model part set at 58 uA, which
+   lifted the anode over 6 ns and was counted. Fixed by a bistable state that
+   grows above the latch current and decays below it (tests/test_spad.py).
+
+8. Layout
+---------
+
+8.1 Extracted core slower and costlier than the schematic
+   The first drawn core was 1160 um2 with 241 fF of wiring, and the second
+   1083 um2 with 227 fF, of which about 200 fF sit on switching nets. On the
+   second, the quench time at ss_hot was 1.57 ns against 1.35 ns on the
+   schematic, the reset pulse 0.87 ns and the power 217.6 uW at tt. Open: the
+   models configuration still simulates the schematic, and the row stands in
+   signoff/pending.

@@ -27,8 +27,9 @@ ROWS = [
 # Devices
 # ------------------------------------------------------------------------------
 # Widths and lengths are in um and w/nf must lie on the 5 nm grid. Devices sit
-# in their row from left to right by order. M_Q and M_R face each other across
-# the lower channel, which carries the anode.
+# in their column and row from left to right by order. M_Q and M_R face each
+# other across the lower channel of the quench column, which carries the
+# anode, and the reset driver starts the reset column beside M_R's gate.
 
 DEVICES = [
     # name       type    w      l     nf  drain       gate        source   bulk   column    row   order
@@ -52,7 +53,7 @@ DEVICES = [
     ("XMS",      "nfet", 0.42,  0.5,   1, "anode",    "sns",      "rest",  "vss", "quench", "nb",  0),
     ("XMT",      "nvt",  0.42,  0.9,   1, "rest",     "rest",     "vss",   "vss", "quench", "nb",  1),
     ("XMSENSE",  "nvt",  20,    0.9,   4, "sns",      "anode",    "foot",  "vss", "quench", "nb",  2),
-    ("XMFOOT",   "nfet", 12,    0.5,   4, "foot",     "rst_n",    "vss",   "vss", "quench", "nb",  3),
+    ("XMFOOT",   "nfet", 12,    0.5,   3, "foot",     "rst_n",    "vss",   "vss", "quench", "nb",  3),
     ("XMSN",     "nfet", 0.42,  0.5,   1, "senseh",   "sns",      "vss",   "vss", "quench", "nb",  4),
     ("XMSR",     "nfet", 1,     0.5,   1, "senseh",   "rst",      "vss",   "vss", "quench", "nb",  5),
     ("XMHN",     "nfet", 1,     0.5,   1, "rst_n",    "rst",      "vss",   "vss", "quench", "nb",  6),
@@ -62,15 +63,15 @@ DEVICES = [
     ("XMSP",     "pfet", 4,     0.5,   1, "senseh",   "sns",      "vdd",   "vdd", "quench", "pb",  2),
     ("XMHP",     "pfet", 0.6,   0.5,   1, "rst_n",    "rst",      "vdd",   "vdd", "quench", "pb",  3),
 
-    ("XMD3P",    "pfet", 18,    0.5,   6, "rst",      "drv2",     "vdd",   "vdd", "reset",  "pa",  0),
-    ("XMD2P",    "pfet", 8,     0.5,   4, "drv2",     "drv1",     "vdd",   "vdd", "reset",  "pa",  1),
-    ("XMD1P",    "pfet", 8,     0.5,   4, "drv1",     "rg_b",     "drv1_p", "vdd", "reset", "pa",  2),
-    ("XMD1K",    "pfet", 8,     0.5,   4, "drv1_p",   "kill",     "vdd",   "vdd", "reset",  "pa",  3),
+    ("XMD3P",    "pfet", 18,    0.5,   4, "rst",      "drv2",     "vdd",   "vdd", "reset",  "pa",  0),
+    ("XMD2P",    "pfet", 8,     0.5,   2, "drv2",     "drv1",     "vdd",   "vdd", "reset",  "pa",  1),
+    ("XMD1P",    "pfet", 8,     0.5,   2, "drv1",     "rg_b",     "drv1_p", "vdd", "reset", "pa",  2),
+    ("XMD1K",    "pfet", 8,     0.5,   2, "drv1_p",   "kill",     "vdd",   "vdd", "reset",  "pa",  3),
 
-    ("XMD3N",    "nfet", 9,     0.5,   3, "rst",      "drv2",     "vss",   "vss", "reset",  "na",  0),
-    ("XMD2N",    "nfet", 4,     0.5,   2, "drv2",     "drv1",     "vss",   "vss", "reset",  "na",  1),
+    ("XMD3N",    "nfet", 9,     0.5,   2, "rst",      "drv2",     "vss",   "vss", "reset",  "na",  0),
+    ("XMD2N",    "nfet", 4,     0.5,   1, "drv2",     "drv1",     "vss",   "vss", "reset",  "na",  1),
     ("XMD1N",    "nfet", 2,     0.5,   1, "drv1",     "rg_b",     "vss",   "vss", "reset",  "na",  2),
-    ("XMD1L",    "nfet", 4,     0.5,   2, "drv1",     "kill",     "vss",   "vss", "reset",  "na",  3),
+    ("XMD1L",    "nfet", 4,     0.5,   1, "drv1",     "kill",     "vss",   "vss", "reset",  "na",  3),
 
     ("XMKCN",    "nfet", 0.42,  0.5,   1, "cal_b",    "cal33",    "vss",   "vss", "reset",  "nb",  0),
     ("XMKN4",    "nfet", 0.42,  0.5,   1, "kn_y",     "kill",     "vss",   "vss", "reset",  "nb",  1),
@@ -78,19 +79,19 @@ DEVICES = [
     ("XMKN2",    "nfet", 3,     0.5,   1, "kn_x",     "cal_b",    "kn_y",  "vss", "reset",  "nb",  3),
     ("XMKN1",    "nfet", 3,     0.5,   1, "killb",    "dly",      "kn_x",  "vss", "reset",  "nb",  4),
     ("XMKIN",    "nfet", 1,     0.5,   1, "kill",     "killb",    "vss",   "vss", "reset",  "nb",  5),
-    ("XMGN2",    "nfet", 5,     0.5,   2, "rg_x",     "dly",      "vss",   "vss", "reset",  "nb",  6),
-    ("XMGN1",    "nfet", 5,     0.5,   2, "rg_b",     "sch_intb", "rg_x",  "vss", "reset",  "nb",  7),
-    ("XMGN0",    "nfet", 1.5,   0.5,   1, "sch_intb", "sch_int",  "vss",   "vss", "reset",  "nb",  8),
+    ("XMGN2",    "nfet", 5,     0.5,   1, "rg_x",     "dly",      "vss",   "vss", "reset",  "na",  4),
+    ("XMGN1",    "nfet", 5,     0.5,   1, "rg_b",     "sch_intb", "rg_x",  "vss", "reset",  "na",  5),
+    ("XMGN0",    "nfet", 1.5,   0.5,   1, "sch_intb", "sch_int",  "vss",   "vss", "reset",  "na",  6),
 
     ("XMKCP",    "pfet", 0.84,  0.5,   1, "cal_b",    "cal33",    "vdd",   "vdd", "reset",  "pb",  0),
     ("XMKP4",    "pfet", 0.42,  0.5,   1, "kp_x",     "kill",     "vdd",   "vdd", "reset",  "pb",  1),
     ("XMKP3",    "pfet", 0.42,  0.5,   1, "killb",    "rst",      "kp_x",  "vdd", "reset",  "pb",  2),
     ("XMKP1",    "pfet", 1,     0.5,   1, "killb",    "dly",      "vdd",   "vdd", "reset",  "pb",  3),
     ("XMKP2",    "pfet", 1,     0.5,   1, "killb",    "cal_b",    "vdd",   "vdd", "reset",  "pb",  4),
-    ("XMKIP",    "pfet", 4,     0.5,   2, "kill",     "killb",    "vdd",   "vdd", "reset",  "pb",  5),
+    ("XMKIP",    "pfet", 4,     0.5,   1, "kill",     "killb",    "vdd",   "vdd", "reset",  "pb",  5),
     ("XMGP2",    "pfet", 6,     0.5,   2, "rg_b",     "dly",      "vdd",   "vdd", "reset",  "pb",  6),
     ("XMGP1",    "pfet", 6,     0.5,   2, "rg_b",     "sch_intb", "vdd",   "vdd", "reset",  "pb",  7),
-    ("XMGP0",    "pfet", 3,     0.5,   1, "sch_intb", "sch_int",  "vdd",   "vdd", "reset",  "pb",  8),
+    ("XMGP0",    "pfet", 3,     0.5,   1, "sch_intb", "sch_int",  "vdd",   "vdd", "reset",  "pa",  4),
 ]
 
 COLUMNS = ["quench", "reset"]
