@@ -163,10 +163,12 @@ MIDDLE_TRACKS = 4
 TRACK_GAP   = 600      # between two nets on one track
 RISER       = 340
 RISER_PITCH = 700
+ANODE_PITCH = 1400     # between the anode riser and any other
 VIA1_CUT    = 150
 VIA2_CUT    = 200
 EDGE        = 450      # cell edge to the first diffusion
-GATE_STUB_FINGERS = 4  # one gate stub up to this many fingers, two above
+GATE_STUB_FINGERS = 4  # middle gate stub up to this many fingers, end one above
+STRAP_FINGERS = 8      # drain strap inside the row from this many fingers
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -287,11 +289,22 @@ for key, row in rows.items():
     for device in row:
         x0, finger, l, nf = device["x"], device["finger"], device["l"], device["nf"]
         device["gates"] = [x0 + SD + i * (l + SD) + l // 2 for i in range(nf)]
-        count = 1 if nf <= GATE_STUB_FINGERS else 2
-        device["gate_stubs"] = [device["gates"][(2 * i + 1) * nf // (2 * count)] for i in range(count)]
+        # The gate bar carries a wide device's gate to a single stub at its
+        # right end, next to the gate stack and the reset driver, to keep the
+        # quench gate and rst tracks off the anode.
+        if nf <= GATE_STUB_FINGERS:
+            device["gate_stubs"] = [device["gates"][nf // 2]]
+        else:
+            device["gate_stubs"] = [device["gates"][-1]]
         for middle in device["gate_stubs"]:
             stubs[key].append((device["gate"], middle, -(GATE_CUT - 60)))
 
+        # A wide device on its rail joins its drain strips with a first-metal
+        # strap along the channel edge of the row, and the source strips give
+        # up their contacts beside it. One stub then leaves the first drain
+        # strip for the channel, instead of a stub beside every source strip.
+        strapped = nf >= STRAP_FINGERS and device["source"] == RAILS[row_kind[key]]
+        device["strap"] = None
         device["strips"] = []
         for j, net in enumerate(device["nets"]):
             middle = x0 + j * (l + SD) + SD // 2
@@ -300,9 +313,18 @@ for key, row in rows.items():
             licons = cuts(60, finger - 60, CUT_PITCH)
             bottom, top = licons[0] - 170, licons[-1] + 170
             mcons = cuts(bottom, top, MCON_PITCH)
+            if net == RAILS[row_kind[key]]:
+                mcons = []
+            elif strapped:
+                mcons = mcons[:1]
             device["strips"].append((middle, licons, (bottom, top), mcons))
             if net == RAILS[row_kind[key]]:
-                rail_stubs[key].append((middle, mcons[0] - 145))
+                rail_stubs[key].append((middle, bottom))
+            elif strapped:
+                if device["strap"] is None:
+                    stubs[key].append((net, middle, mcons[0] + 145))
+                    device["strap"] = [middle, middle, mcons[0]]
+                device["strap"][1] = middle
             else:
                 stubs[key].append((net, middle, mcons[-1] + 145))
 
@@ -439,12 +461,18 @@ def spans_for(key, nets):
 
 # Risers need x before the tracks are packed, so they are placed first, each
 # as near its stubs as the others allow.
+# The anode riser keeps a wider pitch, so that it runs beside no supply riser
+# over the full height of the cell.
+def pitch(net, other):
+    return ANODE_PITCH if "anode" in (net, other) else RISER_PITCH
+
+
 placed = []
 for preferred, net in wanted:
     x = preferred
     for step in range(0, 200):
         for candidate in (preferred + step * 50, preferred - step * 50):
-            if EDGE <= candidate <= width - EDGE and all(abs(candidate - other) >= RISER_PITCH for other, _ in placed):
+            if EDGE <= candidate <= width - EDGE and all(abs(candidate - other) >= pitch(net, name) for other, name in placed):
                 x = candidate
                 break
         else:
@@ -574,6 +602,10 @@ for key, row in rows.items():
             perimeter[terminal] += 2 * (SD + finger) / share
         device["junction"] = (area, perimeter)
 
+        if device["strap"]:
+            first, last, depth = device["strap"]
+            box(MET1, first - STUB // 2, e - s * (depth - 145), last + STUB // 2, e - s * (depth + 145))
+
         # Native devices carry their own threshold implant
         if device["kind"] == "nvt":
             box(LVTN, x0 - 180, e + 180 * s, x0 + device["length"] + 180, far - 180 * s)
@@ -632,7 +664,7 @@ for key in rows:
     e, s = edge[key], side[key]
     target = min(rail_y[rail], key=lambda y: abs(y - (e - s * height[key])))
     for middle, depth in rail_stubs[key]:
-        box(MET1, middle - STUB // 2, e - s * depth, middle + STUB // 2, target)
+        box(LI, middle - CUT // 2, e - s * depth, middle + CUT // 2, target)
 
 # ------------------------------------------------------------------------------
 # Tracks and stubs
