@@ -184,6 +184,11 @@ schematic simulations with the kit's models.
    The first drawn core was 1160 um2 with 241 fF of wiring, and the second
    1083 um2 with 227 fF, of which about 200 fF sit on switching nets. On the
    second, the quench time at ss_hot was 1.57 ns against 1.35 ns on the
-   schematic, the reset pulse 0.87 ns and the power 217.6 uW at tt. Open: the
-   models configuration still simulates the schematic, and the row stands in
-   signoff/pending.
+   schematic, the reset pulse 0.87 ns and the power 217.6 uW at tt. Columns
+   with their own short channels, one gate bar a device, first-metal drain
+   straps on M_Q and M_R and local-interconnect source strips brought the
+   third drawing to 989 um2 and 166 fF (anode 19.5 fF). Quench is then 1.496 ns
+   at ss_hot, but the reset pulse is 0.78 ns and the power 206.7 uW, so the
+   models configuration still simulates the schematic, and the layout stands in
+   signoff/pending. The extraction is capacitance only, so the resistance of
+   the local-interconnect strips is not in these figures.

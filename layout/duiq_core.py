@@ -169,6 +169,7 @@ VIA2_CUT    = 200
 EDGE        = 450      # cell edge to the first diffusion
 GATE_STUB_FINGERS = 4  # middle gate stub up to this many fingers, end one above
 STRAP_FINGERS = 8      # drain strap inside the row from this many fingers
+STRAP_SKIP  = 2        # source contacts left out beside the strap
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -279,8 +280,9 @@ width = max(row[-1]["x"] + row[-1]["length"] for row in rows.values()) + EDGE
 # ------------------------------------------------------------------------------
 # Each stub is (net, x, reach), where reach is how far its far end lies from
 # the channel edge of the row, into the row, so that the stub covers every
-# contact of its strip. Strips on the row's own rail get a stub to the rail
-# instead.
+# contact of its strip. Strips on the row's own rail run in local
+# interconnect straight to the tap behind the row and carry no first metal,
+# except on a strapped device, whose source current needs a first-metal stub.
 
 stubs = {key: [] for key in rows}
 rail_stubs = {key: [] for key in rows}
@@ -313,13 +315,13 @@ for key, row in rows.items():
             licons = cuts(60, finger - 60, CUT_PITCH)
             bottom, top = licons[0] - 170, licons[-1] + 170
             mcons = cuts(bottom, top, MCON_PITCH)
-            if net == RAILS[row_kind[key]]:
+            if strapped:
+                mcons = mcons[STRAP_SKIP:] if net == device["source"] else mcons[:1]
+            elif net == RAILS[row_kind[key]]:
                 mcons = []
-            elif strapped:
-                mcons = mcons[:1]
             device["strips"].append((middle, licons, (bottom, top), mcons))
             if net == RAILS[row_kind[key]]:
-                rail_stubs[key].append((middle, bottom))
+                rail_stubs[key].append((middle, mcons[0] - 145 if mcons else bottom, MET1 if mcons else LI))
             elif strapped:
                 if device["strap"] is None:
                     stubs[key].append((net, middle, mcons[0] + 145))
@@ -663,8 +665,9 @@ for key in rows:
     rail = RAILS[row_kind[key]]
     e, s = edge[key], side[key]
     target = min(rail_y[rail], key=lambda y: abs(y - (e - s * height[key])))
-    for middle, depth in rail_stubs[key]:
-        box(LI, middle - CUT // 2, e - s * depth, middle + CUT // 2, target)
+    for middle, depth, layer in rail_stubs[key]:
+        half = STUB // 2 if layer == MET1 else CUT // 2
+        box(layer, middle - half, e - s * depth, middle + half, target)
 
 # ------------------------------------------------------------------------------
 # Tracks and stubs
