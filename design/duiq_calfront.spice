@@ -46,14 +46,14 @@ XMNLOUT      launch   launch_q vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  
 * ------------------------------------------------------------------------------
 * Sample flop
 * ------------------------------------------------------------------------------
-* Two more stages delay the sample edge by 0.12 ns at tt, which centres the
-* offset because they scale over corners as the launch flop does.
+* Two more stages delay the sample edge, which centres the offset because
+* they scale over corners as the launch flop does.
 XMPSDELAY1   sample_db  clk33        vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
 XMNSDELAY1   sample_db  clk33        vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 XMPSDELAY2   sample_d   sample_db    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
 XMNSDELAY2   sample_d   sample_db    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
-XMPSAMPLECK1 sample_ckb sample_d     vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.8  ad=0.5 as=0.5 pd=3 ps=3
-XMNSAMPLECK1 sample_ckb sample_d     vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.8  ad=0.25 as=0.25 pd=2 ps=2
+XMPSAMPLECK1 sample_ckb sample_d     vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.87 ad=0.5 as=0.5 pd=3 ps=3
+XMNSAMPLECK1 sample_ckb sample_d     vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.87 ad=0.25 as=0.25 pd=2 ps=2
 XMPSAMPLECK2 sample_ckd sample_ckb vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
 XMNSAMPLECK2 sample_ckd sample_ckb vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 

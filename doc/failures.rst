@@ -115,8 +115,9 @@ schematic simulations with the kit's models.
 3.2 Calibration offset of +0.10 to +0.20 ns after the faster Schmitt
    The Schmitt path lost 0.2 ns when the core was sped up. Fixed by a smaller
    sch-side mux gate and two inverters on the sample clock with a first stage
-   of l = 0.8, because they scale over corners as the launch flop does. The
-   offset is -0.037 to +0.036 ns over the five corners.
+   of l = 0.87, because they scale over corners as the launch flop does. The
+   offset is -0.041 to +0.040 ns over the five corners, with the drawn
+   junction areas in the core.
 
 3.3 The calfront bench sourced a control file
    ngspice's source command loads a new circuit, after which alterparam found

@@ -9,8 +9,9 @@ At start-up a successive-approximation search in SystemVerilog trims the
 hold-off to one period (4.0 ns) of a 250 MHz clock, so the hold-off follows
 the clock and not the process, supply and temperature.
 
-All figures below come from schematic simulations in ngspice with the kit's
-models. Nothing is drawn or extracted yet.
+The rows of the specification are judged on the schematic in ngspice with the
+kit's models. The quench, Schmitt and reset core is also drawn, and its DRC,
+LVS and extracted quench are judged in a configuration of its own (section 3).
 
 ## 1. Block diagram
 
@@ -20,10 +21,11 @@ calibration logic and the count output run on 1.8 V.
 ```
                  SPAD (bench model, bench/spad.spice)
                    | anode
-   +---------------+------------------------------------------------+
-   | duiq_core: native sense, M_S/M_T rest path, M_Q, Schmitt,        |
-   |            reset gate, three-stage driver, M_R                   |
-   +------|sch--------^sch_int--------^dly---------|rst---------------+
+   +---------------+--------------------------------------------------+
+   | duiq_core (drawn): native sense with footer, M_S/M_T rest path,  |
+   |   M_Q and its gate stack, Schmitt, reset gate, kill latch,       |
+   |   three-stage driver, M_R                                        |
+   +------|sch--------^sch_int--------^dly---------|rst-----------------+
    +------v---------------+--------+  +-+-------------+   +------------+
    | duiq_calfront: mux,  |        |->| duiq_holdoff  |   | duiq_output|--> count
    | launch and sample    |        |  | 7-bit trim    |   +------------+
@@ -49,50 +51,52 @@ following table lists the ports of the front end.
 
 ## 2. Results
 
-The table gives every row of the specification with its limit, the figure
-measured at each corner, and the run behind it. Every figure comes from the
-schematic (no layout exists yet), from `signoff run signoff/duiq.toml` on
-clean clones of commits 38a9890, 752c9d6 and 923aeb8 (the last two in the
-whole .ci/run, about 700 s for the specification rows on 8 cores), which gave
-identical figures. Later commits changed documents and tests only. Corners are tt (3.3 V,
-1.8 V, 27 C), ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and
-ff_hot (3.63 V, 1.98 V, -20 and 85 C). Rows that miss stand in signoff/pending.
+The following table gives every row of the specification with its limit and
+the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
+of commit @COMMIT@ on a clean clone. Every figure comes from the schematic,
+with the core's drawn junction areas. Corners are tt (3.3 V, 1.8 V, 27 C),
+ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
+1.98 V, -20 and 85 C). Rows that miss stand in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| quench_time (ns) | at most 1.5 | 1.349 | 1.438 | 1.484 | 1.201 | 1.265 | met |
-| avalanche_at_reset (uA) | at most 10 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | met |
-| reset_time (ns) | at most 1.0 | 0.304 | 0.308 | 0.390 | 0.249 | 0.316 | met |
-| holdoff (ns) | 3.6 to 4.4 | 4.042 | 3.892 | 4.023 | 4.016 | 4.107 | met |
-| holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.002 to 4.077 | 3.877 to 3.961 | 3.990 to 4.037 | 4.011 to 4.046 | 4.084 to 4.123 | met |
-| count_rate (Mcps) | at least 150 | 236.7 | 212.8 | 175.4 | 294.0 | 252.1 | met |
-| count_rate_stretch (Mcps) | at least 200 | 236.7 | 212.8 | 175.4 | 294.0 | 252.1 | missed at ss_hot (stretch) |
-| power (uW) | at most 200 | 196.1 | | | | | met |
-| function_typical (errors) | 0 | 0 | | | | | met |
-| function_corners (errors) | 0 | 0 | 0 | 1 | 0 | 0 | missed at ss_hot, pending |
-| model_agreement (%) | at most 5 | | | | | | not built, pending |
-| logic_bench, logic_reset | 0 | | | | | | not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | | | | | | | not built, pending |
+@SPEC@
 
-The project adds rows of its own for the budgets of the architecture. The following
-table gives them from the same run.
+The project adds rows of its own for the budgets of the architecture. The
+following table gives them from the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| resting_anode (V) | at most 0.1 | 0.084 | 0.074 | 0.075 | 0.052 | 0.089 | met |
-| calfront_offset (ns) | -0.05 to 0.05 | 0.018 | 0.111 | 0.028 | 0.016 | -0.047 | missed at ss_cold, pending |
-| holdoff_code0 (ns) | at most 2.5 | | | 3.616 | | | missed, pending |
-| holdoff_code127 (ns) | at least 4.25 | | | | 5.173 | | met |
+@OWN@
 
-The calibrated code was 32 at tt and 4 at ss_hot. The quench bench's first run
-at ss_cold, with an earlier core, gave 1.487 ns.
+@CODES@
+
+The drawn core is judged by `signoff run signoff/duiq_core.toml` in the same
+.ci/run. It is 31.40 x 31.49 um (989 um2, against an aim of 300 um2) with
+166 fF of extracted wiring (capacitance only), of which 19.5 fF is on the
+anode. The following table gives its quench time on the extracted core, from
+bench/core.spice (the core alone with the SPAD model and bench stand-ins for
+the mux and hold-off line).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+@CORE@
+
+The models configuration still simulates the core's schematic, because the
+extracted core gives a reset pulse of 0.78 ns at ss_hot and 206.7 uW at tt
+(`signoff sim` of the quench, reset and power benches with the core's layout
+key, at commit 3089103). The quench time on the extracted core in the whole
+front end was 1.496 ns at ss_hot in the same runs.
+
+![duiq_core layout](doc/duiq_core_layout.png)
 
 ## 3. Running
 
 The sign-off command `signoff` must be installed (read `signoff help`). It
 judges every row against the specification, and only a run whose last line is
-SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN, because the rows in
-signoff/pending are not met yet.
+SIGNOFF PASS is signed off. signoff/duiq.toml ends SIGNOFF OPEN, because the
+rows in signoff/pending are not met yet. signoff/duiq_core.toml judges the drawn
+core (DRC in KLayout and Magic, LVS, extraction and the core's own row).
 
 The main job runs the whole circuit at tt from power-up: calibration in
 co-simulation with Icarus, then eight photons at 150 Mcps. It writes
@@ -100,14 +104,26 @@ build/function_tt.png with the anode, rst and count waveforms.
 
     make run
 
-The tests build the logic and the sizing tables, run the Python and Icarus
-tests, run `signoff run signoff/duiq.toml` whole and print signoff/pending.
+The tests build the logic, the sizing tables and the core's GDS, run the Python
+and Icarus tests, run `signoff run` whole on each configuration in signoff/ and
+print signoff/pending.
 
     make check
 
-`make tables` builds the gm/ID and delay tables into build/tables/. Python
-packages are listed in requirements.txt. ngspice 45, Icarus Verilog 13 and the
-SKY130 kit under $PDK_ROOT are used where they are installed.
+The following targets make records that are too long for CI. Each writes a
+generated file into doc/, failures included.
+
+| target | record |
+|---|---|
+| `make crossings` | doc/crossings.rst, the shortest benches at the crossings of the ranges |
+| `make holdoff-range` | doc/records/holdoff_range.rst, hold-off line against all 128 codes |
+| `make shifters` | doc/records/shifters.rst, level shifters and count output |
+| `make layout-png` | doc/duiq_core_layout.png |
+| `make tables` | gm/ID and delay tables in build/tables/ |
+
+Python packages are listed in requirements.txt. ngspice 45, Icarus Verilog 13,
+Magic, netgen, KLayout and the SKY130 kit under $PDK_ROOT are used where they
+are installed.
 
 ## 4. Calibration
 
@@ -128,37 +144,31 @@ enabled by start or cal, so the logic is idle between searches.
 
 ## 5. CPU time
 
-The following table gives the CPU time of one run of each bench at tt
-(`signoff sim signoff/duiq.toml BENCH --corner tt`, one ngspice thread), against
-the budget of the architecture.
+The following table gives the wall time of one run of each bench at tt in the
+.ci/run above (one ngspice thread a run, eight runs at a time), against the
+budget of the architecture.
 
-| bench | CPU (s) | budget (s) |
+| bench | time (s) | budget (s) |
 |---|---|---|
-| quench | 30 | 30 |
-| avalanche | 25 | 30 |
-| reset | 22 | 30 |
-| rate | 41 | 45 |
-| holdoff | 68 | 60 |
-| power | 102 | 120 |
-| function | 70 | 120 |
-| range | 67 | none |
-| calfront | 28 | none |
+@CPU@
 
-The function figure was measured at commit 38a9890, the others during design,
-one or two core revisions earlier. The whole .ci/run took about 15 minutes on 8 cores, with 50 mismatch runs of
-the holdoff bench.
+The whole .ci/run took @CITIME@ minutes on 8 cores.
 
 ## 6. Files
 
 | folder | contents |
 |---|---|
 | design/ | one subcircuit a block, sizes with their reasons |
+| layout/ | duiq_core.py, the gdstk script of the drawn core |
 | rtl/ | duiq_cal.sv |
 | bench/ | SPAD model, fixtures, co-simulation wrapper and one deck per bench |
-| signoff/ | configuration, the locked limits, signoff/pending |
-| tools/ | table builders and the waveform plot |
-| tests/ | Python tests, tests/cases/tb_duiq_cal.sv |
-| doc/ | design review, design failures, plots |
+| signoff/ | configurations, the locked limits, signoff/pending |
+| tools/ | table builders, record and crossing runners, plots |
+| tests/ | Python tests, tests/cases/ (own inputs), tests/faults/ (planted faults) |
+| doc/ | design review, design failures, records, plots |
 
-doc/function_tt.png is written by tools/plot_waves.py from `make run`, and
+Two planted faults are [[fault]] entries: tests/faults/core_mq_width.patch (a
+dropped digit in M_Q's width, caught by quench_time) and
+tests/faults/layout_footer_gate.patch (the sense footer drawn on rst, caught by
+LVS). doc/function_tt.png is written by tools/plot_waves.py from `make run`, and
 doc/delay_starved.png and doc/gmid_nfet_05v0_nvt.png by tools/build_tables.py.
