@@ -172,8 +172,8 @@ or list item) that covers it.
      - Quench of 1.48 ns at ss_hot on the schematic leaves no room for wiring
      - high
      - Skewed sense inverter, wider native device, lower Schmitt threshold
-       (2.30 V at ss_hot, latch-off level 2.19 V); 1.35 ns at ss_hot, against
-       the 1.2 ns budget
+       (2.30 V at ss_hot, latch-off level 2.19 V); 1.305 ns at ss_hot on the
+       schematic and 1.495 ns on the extracted core, against the 1.2 ns budget
      - quench bench, row quench_time; extracted core row core_quench of
        signoff/duiq_core.toml; quench_budget and layout on signoff/pending
    * - 5
@@ -204,6 +204,6 @@ or list item) that covers it.
    * - 9
      - Power had 2 % margin
      - medium
-     - The power bench prints idle_ua and energy_pj; 197.6 uW at tt on the
-       schematic after the speed-up, against the 180 uW aim
+     - The power bench prints idle_ua and energy_pj; 190.1 uW at tt on the
+       schematic and 206.7 uW with the extracted core, against the 180 uW aim
      - power bench, row power; power_aim on signoff/pending

@@ -82,14 +82,16 @@ schematic simulations with the kit's models.
    ss_hot with the latch-off level at 2.19 V (1.32 ns); an early pull-up driven
    straight from sns (no gain, its gate loads sns); a cascode on the sense
    device (1.40 ns, worse); wider M_Q and gate stack (1.30 ns). The power trims
-   of 1.13 brought it back to 1.35 ns. Open, and listed.
+   of 1.13 brought it back to 1.35 ns, and 1.305 ns with the drawn junction
+   areas and no wire estimates. Open, and listed.
 
 1.13 Power of 232 uW after the speed-up
    The wider native device, the re-arm fight and the kill latch raised the
    energy from 18.3 to 21.7 pJ an event at code 0. Fixed by the footer (1.10),
    a smaller Schmitt, reset gate, gate stack and driver, a 56 um M_Q and the
-   drawn junction areas. The power is 197.6 uW at tt on the schematic, against
-   the 180 uW aim. Open against the aim, and listed.
+   drawn junction areas. The power was 197.6 uW at tt on the schematic with
+   wire estimates, and 190.1 uW once the drawn junction areas replaced them,
+   against the 180 uW aim. Open against the aim, and listed.
 
 2. Hold-off line
 ----------------

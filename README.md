@@ -53,34 +53,61 @@ following table lists the ports of the front end.
 
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit @COMMIT@ on a clean clone. Every figure comes from the schematic,
+of commit 2529fa4 on a clean clone. Every figure comes from the schematic,
 with the core's drawn junction areas. Corners are tt (3.3 V, 1.8 V, 27 C),
 ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 1.98 V, -20 and 85 C). Rows that miss stand in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-@SPEC@
+| quench_time (ns) | at most 1.5 | 1.166 | 1.267 | 1.305 | 1.056 | 1.057 | met on the schematic; extracted core in the table below |
+| avalanche_at_reset (uA) | at most 10 | 0 | 0 | 0 | 0 | 0 | met |
+| reset_time (ns) | at most 1.0 | 0.306 | 0.310 | 0.391 | 0.251 | 0.318 | met |
+| holdoff (ns) | 3.6 to 4.4 | 4.087 | 3.998 | 4.111 | 4.078 | 4.122 | met |
+| holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.062 to 4.117 | 3.975 to 4.061 | 4.055 to 4.153 | 4.062 to 4.102 | 4.121 to 4.148 | met |
+| count_rate (Mcps) | at least 150 | 259.8 | 230.5 | 196.4 | 326.9 | 282.0 | met |
+| count_rate_stretch (Mcps) | at least 200 | 259.8 | 230.5 | 196.4 | 326.9 | 282.0 | missed at ss_hot (stretch) |
+| power (uW) | at most 200 | 190.1 | | | | | met |
+| function_typical (errors) | 0 | 0 | | | | | met |
+| function_corners (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| model_agreement (%) | at most 5 | | | | | | not built, pending |
+| logic_bench, logic_reset | 0 | | | | | | not built, pending |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | | | | | | | not built, pending |
 
 The project adds rows of its own for the budgets of the architecture. The
 following table gives them from the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-@OWN@
+| resting_anode (V) | at most 0.1 | 0.042 | 0.043 | 0.040 | 0.042 | 0.033 | met |
+| calfront_offset (ns) | -0.05 to 0.05 | -0.015 | 0.040 | -0.011 | -0.011 | -0.041 | met |
+| holdoff_code0 (ns) | at most 2.5 | | | 3.373 | | | missed, pending |
+| holdoff_code127 (ns) | at least 4.25 | | | | 5.033 | | met |
+| readback_errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| phase_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| reset_pulse (ns) | at most 0.7 | 0.448 | 0.491 | 0.602 | 0.350 | 0.430 | met |
+| reset_margin (ns) | at least 0.05 | 0.142 | 0.181 | 0.211 | 0.099 | 0.111 | met |
 
-@CODES@
+The calibrated code was 37 at tt, 17 at ss_cold, 9 at ss_hot, 89 at ff_cold
+and 64 at ff_hot. At tt the power bench gave an idle current of 0.38 uA from
+3.3 V and 18.3 pJ a count, with 6.7 uW from 1.8 V. The core's schematic carries
+the drawn junction areas but no estimated wire loads, which the drawn wiring
+replaced, so these schematic figures are optimistic against the extracted core.
+The crossings of the supply, temperature and passive ranges are recorded in
+doc/crossings.rst (schematic, commit 29aa10e): every row was met there except
+holdoff_code0, and the Schmitt upper threshold is 2.24 V at the fast, hot,
+low-supply crossing, 0.05 V above the latch-off level.
 
 The drawn core is judged by `signoff run signoff/duiq_core.toml` in the same
 .ci/run. It is 31.40 x 31.49 um (989 um2, against an aim of 300 um2) with
 166 fF of extracted wiring (capacitance only), of which 19.5 fF is on the
-anode. The following table gives its quench time on the extracted core, from
+anode (`signoff extract` of the same layout). The following table gives its quench time on the extracted core, from
 bench/core.spice (the core alone with the SPAD model and bench stand-ins for
 the mux and hold-off line).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-@CORE@
+| core_quench (ns) | at most 1.5 | 1.319 | 1.428 | 1.495 | 1.185 | 1.221 | met on the extracted layout |
 
 The models configuration still simulates the core's schematic, because the
 extracted core gives a reset pulse of 0.78 ns at ss_hot and 206.7 uW at tt
@@ -145,14 +172,24 @@ enabled by start or cal, so the logic is idle between searches.
 ## 5. CPU time
 
 The following table gives the wall time of one run of each bench at tt in the
-.ci/run above (one ngspice thread a run, eight runs at a time), against the
-budget of the architecture.
+.ci/run above (one ngspice thread a run, eight runs at a time, so each run
+shares the machine), against the CPU budget of the architecture. The range
+bench runs only at ss_hot and ff_cold.
 
 | bench | time (s) | budget (s) |
 |---|---|---|
-@CPU@
+| quench | 47 | 30 |
+| avalanche | 40 | 30 |
+| reset | 34 | 30 |
+| rate | 51 | 45 |
+| holdoff | 98 | 60 |
+| power | 118 | 120 |
+| function | 88 | 120 |
+| phase | 39 | 60 |
+| calfront | 41 | none |
+| readback | 7 | none |
 
-The whole .ci/run took @CITIME@ minutes on 8 cores.
+The whole .ci/run took about 19 minutes on 8 cores.
 
 ## 6. Files
 
