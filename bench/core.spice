@@ -22,8 +22,9 @@ Xcore     anode sch sch_int dly rst cal33 vdd 0 duiq_core
 * ------------------------------------------------------------------------------
 * sch_int follows sch through two gates, as through the mux. The hold-off is
 * three gates whose middle stage is slow to fall and quick to rise, so dly
-* rises 2 to 4 ns after sch_int falls and drops soon after it rises, as the
-* trimmed delay does. cal33 is held low by a gate, as outside calibration.
+* rises 1.4 to 3.3 ns after sch_int falls over the corners and drops soon
+* after it rises. dly acts only after the quench figure is taken. cal33 is
+* held low by a gate, as outside calibration.
 Xmux1     sch      sch_b    vdd 0 bench_inverter
 Xmux2     sch_b    sch_int  vdd 0 bench_inverter
 Xhold1    sch_int  hold1    vdd 0 bench_inverter
