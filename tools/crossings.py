@@ -11,6 +11,8 @@ import subprocess
 import sys
 import time
 
+from spicerun import rst_table
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/duiq.toml"
 WORK = "build/crossings"
@@ -146,14 +148,6 @@ def run_all(config, jobs, tree):
 # ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
-def table(header, rows):
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    def line(row):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
-
-
 def cell(text):
     """One table cell on one line, without characters that reST would read as markup."""
     text = re.sub(r"\s+", " ", text).strip()
@@ -220,7 +214,7 @@ def document(results, state, crossings=CROSSINGS, benches=BENCHES):
         "The following table defines the crossings.",
         "",
     ]
-    lines += table(
+    lines += rst_table(
         ["crossing", "process", "temp (C)", "vdd (V)", "vdd_logic (V)", "res", "cap", "case"],
         [[one["name"], one["process"], one["temp"], one["vdd"], one["vdd_logic"], one["res"], one["cap"],
           one["about"]] for one in crossings])
@@ -244,7 +238,7 @@ def document(results, state, crossings=CROSSINGS, benches=BENCHES):
         if not rows:
             rows = [["(none)"] + ["failed"] * len(crossings)]
         rows.append(["run time (s)"] + [f"{results[(bench, crossing['name'])]['seconds']:.0f}" for crossing in crossings])
-        lines += table(["figure"] + [one["name"] for one in crossings], rows)
+        lines += rst_table(["figure"] + [one["name"] for one in crossings], rows)
         notes = []
         for crossing in crossings:
             result = results[(bench, crossing["name"])]
@@ -261,7 +255,7 @@ def document(results, state, crossings=CROSSINGS, benches=BENCHES):
             lines += [""]
     lines += ["3. Benches not run", "------------------", "",
               "The following table lists the blocks whose bench did not run here.", ""]
-    lines += table(["block", "bench", "reason"], [list(entry) for entry in NOT_RUN])
+    lines += rst_table(["block", "bench", "reason"], [list(entry) for entry in NOT_RUN])
     lines += [""]
     return "\n".join(lines)
 

@@ -14,6 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from spicerun import rst_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "duiq.toml"
 WORK = ROOT / "build" / "records"
@@ -221,14 +223,6 @@ def cell(value):
     return value if value == FAILED else f"{value:.4g}"
 
 
-def simple_table(header, rows):
-    widths = [max(len(row[k]) for row in [header] + rows) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
-
-
 def paragraph(text):
     return textwrap.wrap(text, width=79, break_on_hyphens=False)
 
@@ -257,7 +251,7 @@ def render(record, config, results, target):
             "and no mismatch draw is included."),
         "",
     ]
-    lines += simple_table(
+    lines += rst_table(
         ["corner", "process", "vdd (V)", "vdd_logic (V)", "temperature (C)"],
         [[corner.name, corner.process, f"{corner.vdd:g}", f"{corner.vdd_logic:g}", f"{corner.temp:g}"]
          for corner in CORNERS])
@@ -276,7 +270,7 @@ def render(record, config, results, target):
     rows = [[figure.name, figure.unit or "-"]
             + [cell(results[corner.name][figure.name]) for corner in CORNERS]
             + [figure.about] for figure in record.figures]
-    lines += simple_table(header, rows)
+    lines += rst_table(header, rows)
     lines.append("")
     if failures:
         listed = ", ".join(f"{name} at {corner}" for corner, name in failures)

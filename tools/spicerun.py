@@ -123,6 +123,17 @@ def parse_wrdata(text, expected):
 # Output
 # ==============================================================================
 
+def rst_table(header, rows):
+    """A reStructuredText simple table, one line a row."""
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+
+
 def write_csv(path, fieldnames, rows):
     if not rows:
         raise ValueError(f"no rows for {path}")
