@@ -53,7 +53,8 @@ following table lists the ports of the front end.
 
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit 2529fa4 on a clean clone. Every figure comes from the schematic,
+of commit 2529fa4 on a clean clone (later commits changed documents, comments
+and the record tools only). Every figure comes from the schematic,
 with the core's drawn junction areas. Corners are tt (3.3 V, 1.8 V, 27 C),
 ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 1.98 V, -20 and 85 C). Rows that miss stand in signoff/pending.
