@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt duiq_cal_cosim clk rst_n start early cal launch_en trim0 trim1 trim2
-+ trim3 trim4 trim5 trim6 done saturated vdd_logic vss
++ trim3 trim4 trim5 trim6 done saturated gclk vdd_logic vss
 
 * ------------------------------------------------------------------------------
 * Clock gate
@@ -66,7 +66,7 @@ Xout_saturated saturated_out vss vss vdd_logic vdd_logic saturated sky130_fd_sc_
 * Wire estimates
 * ------------------------------------------------------------------------------
 Cw_gate_enable    gate_enable    vss 0.5f
-Cw_gclk           gclk           vss 1f
+Cw_gclk           gclk           vss 2f
 Cw_clk_in         clk_in         vss 1f
 Cw_rst_n_in       rst_n_in       vss 1f
 Cw_start_in       start_in       vss 1f

@@ -30,10 +30,12 @@ Rstart    start_src   start 1k
 * SPAD, pixel and calibration logic
 * ------------------------------------------------------------------------------
 Xspad     anode cathode trig iav spad
-Xpixel    anode count clk cal launch_en trim0 trim1 trim2 trim3 trim4 trim5
+* The pixel's clock gate takes the logic's gated clock, so that only the
+* logic's gate sees the free-running clock once calibration is idle.
+Xpixel    anode count gclk cal launch_en trim0 trim1 trim2 trim3 trim4 trim5
 +         trim6 early vdd vdd_logic 0 duiq_frontend
 Xcal      clk rst_n start early cal launch_en trim0 trim1 trim2 trim3 trim4
-+         trim5 trim6 done saturated vdd_logic 0 duiq_cal_cosim
++         trim5 trim6 done saturated gclk vdd_logic 0 duiq_cal_cosim
 
 * ------------------------------------------------------------------------------
 * Output loads

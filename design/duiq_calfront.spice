@@ -47,13 +47,15 @@ XMNLOUT      launch   launch_q vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  
 * Sample flop
 * ------------------------------------------------------------------------------
 * Two more stages delay the sample edge, which centres the offset because
-* they scale over corners as the launch flop does.
+* they scale over corners as the launch flop does. The clock inverters are at
+* l = 0.5: with the extracted core the Schmitt path is 0.09 to 0.13 ns slower,
+* and a longer first inverter left the offset at -0.14 ns at ss_hot.
 XMPSDELAY1   sample_db  clk33        vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
 XMNSDELAY1   sample_db  clk33        vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 XMPSDELAY2   sample_d   sample_db    vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
 XMNSDELAY2   sample_d   sample_db    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
-XMPSAMPLECK1 sample_ckb sample_d     vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.87 ad=0.5 as=0.5 pd=3 ps=3
-XMNSAMPLECK1 sample_ckb sample_d     vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.87 ad=0.25 as=0.25 pd=2 ps=2
+XMPSAMPLECK1 sample_ckb sample_d     vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
+XMNSAMPLECK1 sample_ckb sample_d     vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 XMPSAMPLECK2 sample_ckd sample_ckb vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
 XMNSAMPLECK2 sample_ckd sample_ckb vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5  ad=0.25 as=0.25 pd=2 ps=2
 

@@ -7,16 +7,18 @@
 * ------------------------------------------------------------------------------
 * Sense stage
 * ------------------------------------------------------------------------------
-XMSENSE  sns      anode    foot   vss sky130_fd_pr__nfet_05v0_nvt  w=20   l=0.9 ad=3.100  as=4.650  pd=21.24  ps=31.86    $ 7 uA/um at 0.3 V, gm/ID table; trips the loop near 0.3 V
-XMFOOT   foot     rst_n    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=2.480  as=2.480  pd=17.24  ps=17.24     $ 20 mV drop at trip; cuts the sense stage during reset
-XMLOAD   sns      vss      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=6   ad=0.781  as=0.781  pd=5.66   ps=5.66     $ weak load, DC trip 0.2 to 0.3 V over corners
-XMS      anode    sns      rest   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ minimum, off once sns falls
-XMT      rest     rest     vss    vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=0.9 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ native diode, holds the rest level near 0 V
-XMREARM  sns      rst_n    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62        $ sns above the inverter trip before rst_n rises
+XMSENSE  sns      anode    foot   vss sky130_fd_pr__nfet_05v0_nvt  w=20   l=0.9 ad=3.100  as=4.650  pd=21.24  ps=31.86     $ 7 uA/um at 0.3 V, gm/ID table; trips the loop near 0.3 V
+XMFOOT   foot     rst_n    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=2.480  as=2.480  pd=17.24  ps=17.24      $ three fingers, 25 ps less quench at ss_hot extracted than 8 um; off in reset
+XMLOAD   sns      vss      load   vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=6   ad=0.781  as=0.781  pd=5.66   ps=5.66       $ weak load, DC trip 0.2 to 0.3 V over corners
+XMLG     load     senseh   vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62            $ cuts the load current while the loop is tripped
+XMS      anode    sns      rest   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46       $ minimum, off once sns falls
+XMT      rest     rest     vss    vss sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=0.9 ad=0.130  as=0.130  pd=1.46   ps=1.46       $ native diode, holds the rest level near 0 V
+XMREARM  sns      rst_n    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62          $ sns above the inverter trip before rst_n rises
 
-XMSP     senseh   sns      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.240  as=1.240  pd=8.62   ps=8.62        $ skewed 10:1, senseh rises early on a falling sns
-XMSN     senseh   sns      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ minimum, keeps the trip high
-XMSR     senseh   rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.155  pd=2.62   ps=1.31          $ clears senseh during reset
+XMSP     senseh   sns      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.240  as=1.240  pd=8.62   ps=8.62          $ skewed 10:1, senseh rises early on a falling sns
+XMSN     senseh   sns      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46       $ minimum, keeps the trip high
+XMSR     senseh   rst      sr_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.155  pd=2.62   ps=1.31            $ clears senseh in reset, once sns is re-armed
+XMSR2    sr_x     sns      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.155  as=0.310  pd=1.31   ps=2.62            $ in series, so XMSP never fights XMSR
 
 * ------------------------------------------------------------------------------
 * Quench pull-up
@@ -24,34 +26,34 @@ XMSR     senseh   rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 
 * mq_g = nand(senseh, rg_b, rst_n). rg_b turns M_Q off ahead of M_R. rst_n
 * keeps it off until rst has fallen and sns has been re-armed, because the kill
 * latch ends the reset while the anode is still close to the sense trip.
-XMQP1    mq_g     senseh   vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.465  pd=3.62   ps=3.62        $ holds M_Q off between events
-XMQP2    mq_g     rg_b     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=2.480  pd=8.62   ps=17.24    $ M_Q off two stages before M_R turns on
-XMQP3    mq_g     rst_n    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62        $ holds only, no edge to drive
-XMQN1    mq_g     senseh   mq_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=2.480  as=1.860  pd=17.24  ps=12.93    $ last input nearest the output
-XMQN2    mq_x     rg_b     mq_y   vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=1.860  as=1.860  pd=12.93  ps=12.93    $ three-stack, mq_g falls in 0.15 ns
-XMQN3    mq_y     rst_n    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=1.860  as=2.480  pd=12.93  ps=17.24    $ three-stack, mq_g falls in 0.15 ns
-XMQ      anode    mq_g     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=56   l=0.5 ad=8.680  as=10.416 pd=59.10  ps=70.92      $ 6 mA at ss_hot, 120 uA/um; larger costs power in mq_g
+XMQP1    mq_g     senseh   vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.465  pd=3.62   ps=3.62          $ holds M_Q off between events
+XMQP2    mq_g     rg_b     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=2.480  pd=8.62   ps=17.24     $ M_Q off two stages before M_R turns on
+XMQP3    mq_g     rst_n    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62          $ holds only, no edge to drive
+XMQN1    mq_g     senseh   mq_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=2.480  as=1.860  pd=17.24  ps=12.93   $ last input nearest the output
+XMQN2    mq_x     rg_b     mq_y   vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=1.860  as=1.860  pd=12.93  ps=12.93     $ three-stack, mq_g falls in 0.15 ns
+XMQN3    mq_y     rst_n    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=1.860  as=2.480  pd=12.93  ps=17.24     $ three-stack, mq_g falls in 0.15 ns
+XMQ      anode    mq_g     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=56   l=0.5 ad=8.680  as=10.416 pd=59.10  ps=70.92       $ 6 mA at ss_hot, 120 uA/um; larger costs power in mq_g
 
 * ------------------------------------------------------------------------------
 * Schmitt trigger
 * ------------------------------------------------------------------------------
-XMTP1    sch_p    anode    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.465  as=0.930  pd=3.31   ps=6.62        $ sets the lower threshold and the rise
-XMTP2    sch      anode    sch_p  vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.465  pd=6.62   ps=3.31        $ sets the lower threshold and the rise
-XMTP3    sch_p    sch      vss    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46     $ weak feedback, higher lower threshold
-XMTN1    sch      anode    sch_n  vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.233  pd=3.62   ps=1.81        $ three-stack against XMTN3
-XMTN2    sch_n    anode    sch_m  vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.233  as=0.233  pd=1.81   ps=1.81        $ three-stack against XMTN3
-XMTN4    sch_m    anode    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.233  as=0.465  pd=1.81   ps=3.62        $ three-stack against XMTN3
-XMTN3    sch_n    sch      vdd    vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4  l=0.5 ad=0.744  as=0.744  pd=5.42   ps=5.42      $ ratio 1.6 to the stack, upper threshold 2.3 V at ss_hot
+XMTP1    sch_p    anode    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.465  as=0.930  pd=3.31   ps=6.62          $ sets the lower threshold and the rise
+XMTP2    sch      anode    sch_p  vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.465  pd=6.62   ps=3.31          $ sets the lower threshold and the rise
+XMTP3    sch_p    sch      vss    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46       $ weak feedback, higher lower threshold
+XMTN1    sch      anode    sch_n  vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.233  pd=3.62   ps=1.81          $ three-stack against XMTN3
+XMTN2    sch_n    anode    sch_m  vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.233  as=0.233  pd=1.81   ps=1.81          $ three-stack against XMTN3
+XMTN4    sch_m    anode    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.233  as=0.465  pd=1.81   ps=3.62          $ three-stack against XMTN3
+XMTN3    sch_n    sch      vdd    vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4  l=0.5 ad=0.744  as=0.744  pd=5.42   ps=5.42        $ ratio 1.6 to the stack, upper threshold 2.3 V at ss_hot
 
 * ------------------------------------------------------------------------------
 * Reset gate
 * ------------------------------------------------------------------------------
-XMGP0    sch_intb sch_int  vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62    
-XMGN0    sch_intb sch_int  vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.465  pd=3.62   ps=3.62  
-XMGP1    rg_b     sch_intb vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=1.395  pd=6.62   ps=9.93         $ releases M_Q's gate in calibration
-XMGP2    rg_b     dly      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=1.395  pd=6.62   ps=9.93    
-XMGN1    rg_b     sch_intb rg_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=1.550  as=0.775  pd=10.62  ps=5.31         $ series pair, rg_b fall starts reset
-XMGN2    rg_x     dly      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=0.775  as=1.550  pd=5.31   ps=10.62        $ series pair, rg_b fall starts reset
+XMGP0    sch_intb sch_int  vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62      
+XMGN0    sch_intb sch_int  vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.465  pd=3.62   ps=3.62    
+XMGP1    rg_b     sch_intb vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=1.395  pd=6.62   ps=9.93           $ releases M_Q's gate in calibration
+XMGP2    rg_b     dly      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62      
+XMGN1    rg_x     sch_intb vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=0.775  as=1.550  pd=5.31   ps=10.62   $ series pair, dly arrives last
+XMGN2    rg_b     dly      rg_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=1.550  as=0.775  pd=10.62  ps=5.31   $ dly nearest rg_b, so rg_x is already low
 
 * ------------------------------------------------------------------------------
 * Kill latch
@@ -60,35 +62,35 @@ XMGN2    rg_x     dly      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 
 * once round the last two driver stages and tracks M_R's speed. Cleared by dly
 * falling, and held clear in calibration, where rst must last until launch
 * returns.
-XMKCP    cal_b    cal33    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.260  as=0.260  pd=2.30   ps=2.30  
-XMKCN    cal_b    cal33    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.065  pd=1.46   ps=0.73  
+XMKCP    cal_b    cal33    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.260  as=0.260  pd=2.30   ps=2.30    
+XMKCN    cal_b    cal33    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46    
 
-XMKN1    killb    dly      kn_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.465  pd=6.62   ps=3.31        $ three-stack, killb falls 0.1 ns after rst
-XMKN2    kn_x     cal_b    kn_y   vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.465  as=0.465  pd=3.31   ps=3.31        $ three-stack, killb falls 0.1 ns after rst
-XMKN3    kn_y     rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.465  as=0.930  pd=3.31   ps=6.62        $ three-stack, killb falls 0.1 ns after rst
-XMKN4    kn_y     kill     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.065  pd=1.46   ps=0.73     $ keeper
-XMKP1    killb    dly      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.155  as=0.310  pd=1.31   ps=2.62  
-XMKP2    killb    cal_b    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.155  as=0.310  pd=1.31   ps=2.62  
-XMKP3    killb    rst      kp_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.065  pd=1.46   ps=0.73     $ keeper
-XMKP4    kp_x     kill     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.065  as=0.130  pd=0.73   ps=1.46     $ keeper
-XMKIP    kill     killb    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.240  as=1.240  pd=8.62   ps=8.62          $ drives 12 um of drv1 gates
-XMKIN    kill     killb    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62  
+XMKN1    kn_x     dly      kn_y     vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.465  as=0.465  pd=3.31   ps=3.31   $ three-stack, killb falls 0.1 ns after rst
+XMKN2    kn_y     cal_b    vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.465  as=0.930  pd=3.31   ps=6.62   $ three-stack, killb falls 0.1 ns after rst
+XMKN3    killb    rst      kn_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.465  pd=6.62   ps=3.31   $ rst nearest killb, so kn_x is already low
+XMKN4    killb    kill     kn_x   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.130  pd=1.46   ps=1.46   $ keeper
+XMKP1    killb    dly      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.155  as=0.310  pd=1.31   ps=2.62    
+XMKP2    killb    cal_b    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.155  as=0.310  pd=1.31   ps=2.62    
+XMKP3    killb    rst      kp_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130  as=0.065  pd=1.46   ps=0.73       $ keeper
+XMKP4    kp_x     kill     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.065  as=0.130  pd=0.73   ps=1.46       $ keeper
+XMKIP    kill     killb    vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=1.395  pd=6.62   ps=9.93   $ drives 12 um of drv1 gates
+XMKIN    kill     killb    vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62    
 
 * ------------------------------------------------------------------------------
 * Reset driver
 * ------------------------------------------------------------------------------
 * drv1 = nor(rg_b, kill)
-XMD1P    drv1     rg_b     drv1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=1.860  pd=8.62   ps=12.93       $ series pair, taper 1
-XMD1K    drv1_p   kill     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.860  as=1.240  pd=12.93  ps=8.62        $ series pair, taper 1
-XMD1N    drv1     rg_b     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.620  as=0.620  pd=4.62   ps=4.62  
-XMD1L    drv1     kill     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.240  as=1.240  pd=8.62   ps=8.62          $ ends the reset pulse
-XMD2P    drv2     drv1     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5 ad=1.240  as=2.480  pd=8.62   ps=17.24     $ taper 2.5
-XMD2N    drv2     drv1     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.240  as=1.240  pd=8.62   ps=8.62          $ taper 2.5
-XMD3P    rst      drv2     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=18   l=0.5 ad=2.790  as=4.185  pd=19.24  ps=28.86     $ taper 4.5 into the M_R gate
-XMD3N    rst      drv2     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=9    l=0.5 ad=1.395  as=2.790  pd=9.62   ps=19.24     $ ends the reset pulse
-XMR      anode    rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=40   l=0.5 ad=6.200  as=7.750  pd=42.48  ps=53.10    $ 11 mA at ss_cold (279 uA/um), reset under 0.5 ns
+XMD1P    drv1     rg_b     drv1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=0.930  as=1.395  pd=6.62   ps=9.93   $ series pair
+XMD1K    drv1_p   kill     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5 ad=1.395  as=0.930  pd=9.93   ps=6.62   $ series pair
+XMD1N    drv1     rg_b     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.465  pd=3.62   ps=3.62    
+XMD1L    drv1     kill     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=1.860  as=1.860  pd=12.62  ps=12.62   $ ends the reset pulse
+XMD2P    drv2     drv1     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=10   l=0.5 ad=1.550  as=3.100  pd=10.62  ps=21.24   $ skewed for the end of the pulse
+XMD2N    drv2     drv1     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62   $ skewed for the end of the pulse
+XMD3P    rst      drv2     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=16   l=0.5 ad=2.480  as=3.720  pd=17.24  ps=25.86   $ taper 4.5 into the M_R gate
+XMD3N    rst      drv2     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=1.860  as=3.720  pd=12.62  ps=25.24   $ ends the reset pulse, holds rst low in quench
+XMR      anode    rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=36   l=0.5 ad=5.580  as=6.975  pd=38.48  ps=48.10     $ reset 0.45 ns at ss_hot; wider costs quench through the anode junction
 
-XMHP     rst_n    rst      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.6  l=0.5 ad=0.186  as=0.186  pd=1.82   ps=1.82      $ slow rise, M_Q is released 0.3 ns after rst falls
-XMHN     rst_n    rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.155  pd=2.62   ps=1.31          $ cuts the sense stage early in the pulse
+XMHP     rst_n    rst      vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.310  as=0.310  pd=2.62   ps=2.62        $ back-to-back cycle 6.24 ns at ss_hot extracted, 6.67 ns at 0.6 um; 1.5 um relatches on the schematic
+XMHN     rst_n    rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 ad=0.465  as=0.465  pd=3.62   ps=3.62            $ rst_n to ground early in the pulse, so the footer is off and re-arm starts
 
 .ends duiq_core

@@ -101,8 +101,10 @@ through against the design as built.
      - medium
      - duiq_cal's clock passes through its own kit clock gate, enabled by start
        or cal. Its synchroniser is cleared while start is low, so a later start
-       is never missed. With both low the flops see no edge. The routed
-       netlist's idle power is not added yet, because the flow is not built
+       is never missed. With both low the flops see no edge. The front end's
+       clk takes this gated clock, so the free-running clock reaches only the
+       logic's gate. The routed netlist's idle power is not added yet, because
+       the flow is not built
      - power bench (kit cells of the gate at transistor level); routed idle
        power on the pending list
    * - 2
@@ -151,7 +153,8 @@ or list item) that covers it.
        the fifth of eight photons at 150 Mcps is lost
      - high
      - Kill latch inside duiq_core, set by rst and cleared by dly falling; the
-       pulse is 0.48 ns at tt and 0.65 ns at ss_hot on the schematic
+       pulse is 0.655 ns at ss_hot and 0.371 ns at ff_cold on the extracted
+       core
      - function bench, row function_corners; reset bench, rows reset_pulse and
        reset_margin; phase bench, row phase_errors
    * - 2
@@ -172,10 +175,10 @@ or list item) that covers it.
      - Quench of 1.48 ns at ss_hot on the schematic leaves no room for wiring
      - high
      - Skewed sense inverter, wider native device, lower Schmitt threshold
-       (2.30 V at ss_hot, latch-off level 2.19 V); 1.305 ns at ss_hot on the
-       schematic and 1.495 ns on the extracted core, against the 1.2 ns budget
+       (2.30 V at ss_hot, latch-off level 2.19 V), 12 um footer; 1.482 ns at
+       ss_hot on the extracted core, over the 1.2 ns schematic budget
      - quench bench, row quench_time; extracted core row core_quench of
-       signoff/duiq_core.toml; quench_budget and layout on signoff/pending
+       signoff/duiq_core.toml; quench_budget on signoff/pending
    * - 5
      - cal changing within an event cuts a count pulse short or adds one
      - medium
@@ -204,6 +207,6 @@ or list item) that covers it.
    * - 9
      - Power had 2 % margin
      - medium
-     - The power bench prints idle_ua and energy_pj; 190.1 uW at tt on the
-       schematic and 206.7 uW with the extracted core, against the 180 uW aim
+     - The power bench prints idle_ua and energy_pj; 199.2 uW at tt with the
+       extracted core, against the 180 uW aim
      - power bench, row power; power_aim on signoff/pending

@@ -5,8 +5,9 @@
 Design failures
 ===============
 
-Each entry gives the failing case, its cause and the fix. All were found in
-schematic simulations with the kit's models.
+Each entry gives the failing case, its cause and the fix. Those of sections 1
+to 7 were found in schematic simulations with the kit's models, those of
+section 8 with the core extracted from its drawn layout (capacitance only).
 
 1. Core
 -------
@@ -195,3 +196,70 @@ schematic simulations with the kit's models.
    models configuration still simulates the schematic, and the layout stands in
    signoff/pending. The extraction is capacitance only, so the resistance of
    the local-interconnect strips is not in these figures.
+
+8.2 Reset pulse of 0.78 ns on the extracted core
+   On the third drawing the kill loop (rst, killb, kill, drv1, drv2, rst) took
+   0.78 ns at ss_hot against the 0.7 ns budget. Fixed by putting rst nearest
+   killb in the kill stack, so that the stack's inner nodes are already low
+   when rst rises, a 6 um kill inverter, a driver skewed for the end of the
+   pulse (a 6 um kill pull-down on drv1, a 10 um PMOS and a 3 um NMOS on drv2,
+   a 12 um NMOS on rst) and M_R at 36 um. With the extracted core the pulse is
+   now 0.655 ns at ss_hot and 0.371 ns at ff_cold, with 0.201 and 0.085 ns of
+   margin (``signoff sim`` of the reset bench).
+
+8.3 Crowbar between XMSP and XMSR
+   XMSR cleared senseh from the start of reset, while sns was still low and
+   XMSP still on. Fixed by XMSR2 in series, gated by sns, so that senseh is
+   cleared only once sns has been re-armed.
+
+8.4 rst_n stopped at 0.9 V
+   With a 1 um XMHN, rst_n did not fall fully within the shorter pulse, so the
+   footer stayed part on and senseh and rg_b raced. Fixed by a 1.5 um XMHN.
+
+8.5 Quench of 1.507 ns at ss_hot on the extracted core
+   After 8.2 to 8.4 the sense stage's 8 um footer left the quench 7 ps over
+   the limit. A 12 um footer of three fingers gives 1.483 ns; M_R at 40 um
+   would cost another 30 ps. Removing XMLG (8.6) would give 1.466 ns but
+   2.6 uW more.
+
+8.6 Power of 206.7 uW at tt on the extracted core
+   Fixed by XMLG, which cuts the sense load's current while the loop is
+   tripped (2.6 uW), by 8.3, and by feeding the front end's clock gate from
+   duiq_cal's gated clock, so that between searches only the logic's gate
+   sees the free-running clock (3.1 uW from 1.8 V). Power is 199.2 uW at tt.
+   The idle current from 3.3 V rose from 0.31 to 0.96 uA with M_R at 36 um,
+   which raises the anode's resting level where the native sense device
+   leaks; not fixed, recorded.
+
+8.7 Calibration offset of -0.06 to -0.14 ns with the extracted core
+   The extracted Schmitt path is slower than the schematic's, so the
+   calibration chose a hold-off up to 0.14 ns long. Fixed by the sample
+   clock's first inverter at l = 0.5 in place of 0.87: -0.042 to +0.037 ns.
+
+8.8 A photon lost at 150 Mcps at ss_hot
+   A photon that came within 0.35 ns of rst falling was quenched late, because
+   rst_n rose through a 0.6 um PMOS into about 28 um of gate (footer, gate
+   stack, re-arm) and kept the footer and M_Q off. Each such cycle was longer
+   than the last, up to 6.68 ns against the 6.667 ns photon period, and the
+   eighth photon was missed. Fixed by a 1 um XMHP: the back-to-back cycle is
+   6.24 ns at ss_hot. A 1.5 um XMHP gave 6.13 ns but relatched the loop on the
+   schematic (8.10), and a 3 um XMHP relatched it on the extracted core.
+
+8.9 Hold-off at code 0 of 4.0 ns at ss_hot
+   The driver skewed for the end of the pulse (8.2) slows rst's rising edge,
+   which is part of the fixed hold-off, and the extracted wiring adds more, so
+   the calibration at ss_hot ends at code 1. Listed with holdoff_code0.
+
+8.10 Anode left near the sense trip after reset on the schematic
+   The kill latch ends the pulse on its own delay, not on the anode's level.
+   On the extracted core the wiring lengthens the pulse and the quench bench's
+   anode rests at 0.004 to 0.02 V, but on the schematic alone (no wiring) it
+   rests at 0.075 V at ss_cold, 0.10 V at ss_hot, 0.135 V at tt and 0.19 V at
+   ff_cold, and at ff_hot the pulse ends with the anode at 0.25 V, where the
+   sense stage trips again as soon as rst_n rises, so the schematic pixel
+   free-runs from power-up. This holds with XMHP at 0.6 um and at 1 um. The
+   rest path (M_S and the native diode M_T) holds a level above zero for
+   microseconds, and sns then rests near 2 V, close to the skewed sense
+   inverter's trip. Open: the rows are judged on the extracted core, where
+   they are met; the end of the pulse should follow the anode's level, and
+   the item stands on the pending list.

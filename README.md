@@ -43,7 +43,7 @@ following table lists the ports of the front end.
 | port | direction | supply | function |
 |---|---|---|---|
 | anode | inout | 3.3 V | SPAD anode |
-| clk | in | 1.8 V | 250 MHz calibration clock, gated inside by cal |
+| clk | in | 1.8 V | 250 MHz calibration clock, gated inside by cal; the benches feed it duiq_cal's gated clock |
 | cal, launch_en, trim0 to trim6 | in | 1.8 V | from duiq_cal |
 | early | out | 1.8 V | sample of the reset node, to duiq_cal |
 | count | out | 1.8 V | one pulse per avalanche, low while cal is high |
@@ -168,7 +168,10 @@ cannot tell the nearer of two codes.
 start is asynchronous and must stay high until cal rises (three cycles). It can
 be asserted again at any time to recalibrate, for example after a change of
 temperature or supply. duiq_cal's own clock passes through a kit clock gate
-enabled by start or cal, so the logic is idle between searches.
+enabled by start or cal, so the logic is idle between searches. The front
+end's clk takes that gated clock, so that between searches only the logic's
+gate sees the free-running clock; in the power bench at tt, with the core
+extracted, this took 3.1 uW off the 1.8 V supply.
 
 ## 5. CPU time
 
