@@ -95,26 +95,24 @@ and 64 at ff_hot. At tt the power bench gave an idle current of 0.38 uA from
 the drawn junction areas but no estimated wire loads, which the drawn wiring
 replaced, so these schematic figures are optimistic against the extracted core.
 The crossings of the supply, temperature and passive ranges are recorded in
-doc/crossings.rst (schematic, commit 29aa10e): every row was met there except
-holdoff_code0, and the Schmitt upper threshold is 2.24 V at the fast, hot,
-low-supply crossing, 0.05 V above the latch-off level.
+doc/crossings.rst (extracted core, commit 4b8f06b): every row was met there
+except holdoff_code0, and the Schmitt upper threshold is 2.26 V at the fast,
+hot, low-supply crossing, 0.07 V above the latch-off level.
 
 The drawn core is judged by `signoff run signoff/duiq_core.toml` in the same
-.ci/run. It is 31.40 x 31.49 um (989 um2, against an aim of 300 um2) with
-166 fF of extracted wiring (capacitance only), of which 19.5 fF is on the
-anode (`signoff extract` of the same layout). The following table gives its quench time on the extracted core, from
-bench/core.spice (the core alone with the SPAD model and bench stand-ins for
-the mux and hold-off line).
+.ci/run. It is 31.40 x 32.91 um (1033.4 um2, against an aim of 300 um2) with
+171.5 fF of extracted wiring (capacitance only), of which 19.4 fF is on the
+anode (the extracted netlist of the quench bench). The following table gives
+its quench time on the extracted core, from bench/core.spice (the core alone
+with the SPAD model and bench stand-ins for the mux and hold-off line).
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| core_quench (ns) | at most 1.5 | 1.319 | 1.428 | 1.495 | 1.185 | 1.221 | met on the extracted layout |
+CORE_TABLE
 
-The models configuration still simulates the core's schematic, because the
-extracted core gives a reset pulse of 0.78 ns at ss_hot and 206.7 uW at tt
-(`signoff sim` of the quench, reset and power benches with the core's layout
-key, at commit 3089103). The quench time on the extracted core in the whole
-front end was 1.496 ns at ss_hot in the same runs.
+The core's schematic alone, without the wiring, ends the reset pulse with the
+anode near the sense trip: with `signoff sim --schematic` the quench bench's
+anode rests at 0.075 to 0.19 V at four corners and the pixel free-runs from
+power-up at ff_hot (doc/failures.rst, 8.10). The rows are judged on the
+extracted core, and the item stands in signoff/pending.
 
 ![duiq_core layout](doc/duiq_core_layout.png)
 
@@ -208,8 +206,9 @@ The whole .ci/run took about 19 minutes on 8 cores.
 | tests/ | Python tests, tests/cases/ (own inputs), tests/faults/ (planted faults) |
 | doc/ | design review, design failures, records, plots |
 
-Two planted faults are [[fault]] entries: tests/faults/core_mq_width.patch (a
-dropped digit in M_Q's width, caught by quench_time) and
-tests/faults/layout_footer_gate.patch (the sense footer drawn on rst, caught by
-LVS). doc/function_tt.png is written by tools/plot_waves.py from `make run`, and
+Two planted faults are [[fault]] entries of signoff/duiq_core.toml:
+tests/faults/core_mq_width.patch (a dropped digit in M_Q's width in the core's
+schematic) and tests/faults/layout_footer_gate.patch (the sense footer drawn on
+rst). Both are caught by LVS: the benches simulate the extracted core, so LVS
+is the only check that reads the core's schematic. doc/function_tt.png is written by tools/plot_waves.py from `make run`, and
 doc/delay_starved.png and doc/gmid_nfet_05v0_nvt.png by tools/build_tables.py.
