@@ -175,8 +175,8 @@ or list item) that covers it.
      - Quench of 1.48 ns at ss_hot on the schematic leaves no room for wiring
      - high
      - Skewed sense inverter, wider native device, lower Schmitt threshold
-       (2.30 V at ss_hot, latch-off level 2.19 V), 12 um footer; 1.482 ns at
-       ss_hot on the extracted core, over the 1.2 ns schematic budget
+       (2.30 V at ss_hot, latch-off level 2.19 V), 12 um footer; 1.483 ns at
+       ss_hot on the extracted core, so the 1.2 ns schematic budget is open
      - quench bench, row quench_time; extracted core row core_quench of
        signoff/duiq_core.toml; quench_budget on signoff/pending
    * - 5

@@ -53,23 +53,24 @@ following table lists the ports of the front end.
 
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit 2529fa4 on a clean clone (later commits changed documents, comments
-and the record tools only). Every figure comes from the schematic,
-with the core's drawn junction areas. Corners are tt (3.3 V, 1.8 V, 27 C),
+of commit 3d3be2f on a clean clone (later commits changed documents only).
+Every bench simulates duiq_core extracted from its drawn layout (capacitance
+only) and the other blocks from their schematics, so every figure here is of
+the extracted core. Corners are tt (3.3 V, 1.8 V, 27 C),
 ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 1.98 V, -20 and 85 C). Rows that miss stand in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| quench_time (ns) | at most 1.5 | 1.166 | 1.267 | 1.305 | 1.056 | 1.057 | met on the schematic; extracted core in the table below |
+| quench_time (ns) | at most 1.5 | 1.303 | 1.438 | 1.483 | 1.156 | 1.121 | met |
 | avalanche_at_reset (uA) | at most 10 | 0 | 0 | 0 | 0 | 0 | met |
-| reset_time (ns) | at most 1.0 | 0.306 | 0.310 | 0.391 | 0.251 | 0.318 | met |
-| holdoff (ns) | 3.6 to 4.4 | 4.087 | 3.998 | 4.111 | 4.078 | 4.122 | met |
-| holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.062 to 4.117 | 3.975 to 4.061 | 4.055 to 4.153 | 4.062 to 4.102 | 4.121 to 4.148 | met |
-| count_rate (Mcps) | at least 150 | 259.8 | 230.5 | 196.4 | 326.9 | 282.0 | met |
-| count_rate_stretch (Mcps) | at least 200 | 259.8 | 230.5 | 196.4 | 326.9 | 282.0 | missed at ss_hot (stretch) |
-| power (uW) | at most 200 | 190.1 | | | | | met |
-| function_typical (errors) | 0 | 0 | | | | | met |
+| reset_time (ns) | at most 1.0 | 0.350 | 0.357 | 0.454 | 0.286 | 0.359 | met |
+| holdoff (ns) | 3.6 to 4.4 | 4.103 | 4.002 | 4.070 | 4.098 | 4.163 | met |
+| holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.086 to 4.136 | 3.987 to 4.074 | 4.058 to 4.138 | 4.088 to 4.115 | 4.137 to 4.169 | met |
+| count_rate (Mcps) | at least 150 | 223.8 | 198.5 | 169.1 | 282.2 | 244.6 | met |
+| count_rate_stretch (Mcps) | at least 200 | 223.8 | 198.5 | 169.1 | 282.2 | 244.6 | missed at ss_hot (stretch) |
+| power (uW) | at most 200 | 199.2 |  |  |  |  | met |
+| function_typical (errors) | 0 | 0 |  |  |  |  | met |
 | function_corners (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | model_agreement (%) | at most 5 | | | | | | not built, pending |
 | logic_bench, logic_reset | 0 | | | | | | not built, pending |
@@ -80,20 +81,23 @@ following table gives them from the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| resting_anode (V) | at most 0.1 | 0.042 | 0.043 | 0.040 | 0.042 | 0.033 | met |
-| calfront_offset (ns) | -0.05 to 0.05 | -0.015 | 0.040 | -0.011 | -0.011 | -0.041 | met |
-| holdoff_code0 (ns) | at most 2.5 | | | 3.373 | | | missed, pending |
-| holdoff_code127 (ns) | at least 4.25 | | | | 5.033 | | met |
+| resting_anode (V) | at most 0.1 | 0.005 | 0.020 | 0.010 | 0.004 | 0.016 | met |
+| calfront_offset (ns) | -0.05 to 0.05 | -0.018 | 0.036 | -0.008 | -0.017 | -0.042 | met |
+| holdoff_code0 (ns) | at most 2.5 |  |  | 3.999 |  |  | missed, pending |
+| holdoff_code127 (ns) | at least 4.25 |  |  |  | 5.384 |  | met |
 | readback_errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | phase_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| reset_pulse (ns) | at most 0.7 | 0.448 | 0.491 | 0.602 | 0.350 | 0.430 | met |
-| reset_margin (ns) | at least 0.05 | 0.142 | 0.181 | 0.211 | 0.099 | 0.111 | met |
+| reset_pulse (ns) | at most 0.7 | 0.480 | 0.538 | 0.654 | 0.370 | 0.451 | met |
+| reset_margin (ns) | at least 0.05 | 0.130 | 0.180 | 0.200 | 0.084 | 0.092 | met |
 
-The calibrated code was 37 at tt, 17 at ss_cold, 9 at ss_hot, 89 at ff_cold
-and 64 at ff_hot. At tt the power bench gave an idle current of 0.38 uA from
-3.3 V and 18.3 pJ a count, with 6.7 uW from 1.8 V. The core's schematic carries
-the drawn junction areas but no estimated wire loads, which the drawn wiring
-replaced, so these schematic figures are optimistic against the extracted core.
+The calibrated code was 27 at tt, 10 at ss_cold, 1 at ss_hot, 76 at ff_cold
+and 50 at ff_hot (function bench). At tt the power bench gave an idle current
+of 0.96 uA from 3.3 V and 19.3 pJ a count, with 3.6 uW from 1.8 V, of which
+3.1 uW is the idle logic with its clock gate. signoff's own table labels every
+figure of this configuration 'met on the schematic', while its notes list
+duiq_core apart from the cells simulated from their SPICE netlists; the
+quench time of 1.483 ns at ss_hot is the extracted core's (the schematic core
+gives 1.043 ns there, from a higher resting anode).
 The crossings of the supply, temperature and passive ranges are recorded in
 doc/crossings.rst (extracted core, commit 4b8f06b): every row was met there
 except holdoff_code0, and the Schmitt upper threshold is 2.26 V at the fast,
@@ -106,7 +110,9 @@ anode (the extracted netlist of the quench bench). The following table gives
 its quench time on the extracted core, from bench/core.spice (the core alone
 with the SPAD model and bench stand-ins for the mux and hold-off line).
 
-CORE_TABLE
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| core_quench (ns) | at most 1.5 | 1.299 | 1.432 | 1.471 | 1.154 | 1.118 | met on the extracted layout |
 
 The core's schematic alone, without the wiring, ends the reset pulse with the
 anode near the sense trip: with `signoff sim --schematic` the quench bench's
@@ -180,18 +186,19 @@ bench runs only at ss_hot and ff_cold.
 
 | bench | time (s) | budget (s) |
 |---|---|---|
-| quench | 47 | 30 |
-| avalanche | 40 | 30 |
-| reset | 34 | 30 |
-| rate | 51 | 45 |
-| holdoff | 98 | 60 |
-| power | 118 | 120 |
-| function | 88 | 120 |
-| phase | 39 | 60 |
-| calfront | 41 | none |
+| quench | 57 | 30 |
+| avalanche | 29 | 30 |
+| reset | 29 | 30 |
+| rate | 53 | 45 |
+| holdoff | 114 | 60 |
+| power | 123 | 120 |
+| function | 93 | 120 |
+| phase | 42 | 60 |
+| calfront | 57 | none |
 | readback | 7 | none |
 
-The whole .ci/run took about 19 minutes on 8 cores.
+The whole .ci/run took 19.7 minutes on 8 cores. The times are those of the
+run folders (first deck written to last log line).
 
 ## 6. Files
 
@@ -210,5 +217,9 @@ Two planted faults are [[fault]] entries of signoff/duiq_core.toml:
 tests/faults/core_mq_width.patch (a dropped digit in M_Q's width in the core's
 schematic) and tests/faults/layout_footer_gate.patch (the sense footer drawn on
 rst). Both are caught by LVS: the benches simulate the extracted core, so LVS
-is the only check that reads the core's schematic. doc/function_tt.png is written by tools/plot_waves.py from `make run`, and
-doc/delay_starved.png and doc/gmid_nfet_05v0_nvt.png by tools/build_tables.py.
+is the only check that reads the core's schematic.
+
+doc/function_tt.png is written by tools/plot_waves.py from the function bench's
+waveforms at tt (here those of the .ci/run of commit 3d3be2f; `make run` writes
+the same plot to build/function_tt.png), and doc/delay_starved.png and
+doc/gmid_nfet_05v0_nvt.png by tools/build_tables.py.
