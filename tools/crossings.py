@@ -18,6 +18,8 @@ CONFIG = "signoff/duiq.toml"
 WORK = "build/crossings"
 DOCUMENT = "doc/crossings.rst"
 COMMAND = "make crossings"
+# Folders whose files make the circuit that a crossing run simulates.
+SOURCES = ("design", "bench", "layout")
 
 # ------------------------------------------------------------------------------
 # Crossings and benches
@@ -162,13 +164,13 @@ def git(*words):
 
 
 def source_state(tree):
-    """The commit of the project and the design and bench files of tree that differ from it."""
+    """The commit of the project and the source files of tree that differ from it."""
     commit = git("rev-parse", "--short", "HEAD").strip()
     if tree == ROOT:
-        changed = sorted(line[3:] for line in git("status", "--porcelain", "--", "design", "bench").splitlines())
+        changed = sorted(line[3:] for line in git("status", "--porcelain", "--", *SOURCES).splitlines())
         return commit, changed
-    committed = set(git("ls-tree", "-r", "--name-only", "HEAD", "--", "design", "bench", "layout").split())
-    present = {str(path.relative_to(tree)) for folder in ("design", "bench", "layout")
+    committed = set(git("ls-tree", "-r", "--name-only", "HEAD", "--", *SOURCES).split())
+    present = {str(path.relative_to(tree)) for folder in SOURCES
                for path in (tree / folder).rglob("*") if path.is_file()}
     changed = sorted(present ^ committed)
     for path in sorted(present & committed):
