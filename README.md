@@ -53,7 +53,8 @@ following table lists the ports of the front end.
 
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit 3d3be2f on a clean clone (later commits changed documents only).
+of commit f116525 on a clean clone (the clean-clone run of 3d3be2f gave the
+same figures; later commits changed documents only).
 Every bench simulates duiq_core extracted from its drawn layout (capacitance
 only) and the other blocks from their schematics, so every figure here is of
 the extracted core. Corners are tt (3.3 V, 1.8 V, 27 C),
@@ -186,18 +187,19 @@ bench runs only at ss_hot and ff_cold.
 
 | bench | time (s) | budget (s) |
 |---|---|---|
-| quench | 57 | 30 |
-| avalanche | 29 | 30 |
-| reset | 29 | 30 |
-| rate | 53 | 45 |
-| holdoff | 114 | 60 |
-| power | 123 | 120 |
-| function | 93 | 120 |
-| phase | 42 | 60 |
-| calfront | 57 | none |
-| readback | 7 | none |
+| quench | 74 | 30 |
+| avalanche | 44 | 30 |
+| reset | 36 | 30 |
+| rate | 64 | 45 |
+| holdoff | 113 | 60 |
+| power | 160 | 120 |
+| function | 107 | 120 |
+| phase | 47 | 60 |
+| calfront | 70 | none |
+| readback | 9 | none |
 
-The whole .ci/run took 19.7 minutes on 8 cores. The times are those of the
+The whole .ci/run of f116525 took 24.2 minutes on 8 cores (that of 3d3be2f
+took 19.7 minutes, with every bench but holdoff 11 to 34 % faster). The times are those of the
 run folders (first deck written to last log line).
 
 ## 6. Files
