@@ -9,7 +9,7 @@ CONFIG     := signoff/duiq.toml
 CONFIGS    := $(wildcard signoff/*.toml)
 CORE_GDS   := build/gds/duiq_core.gds
 
-.PHONY: all tables run check test clean layout layout-png crossings holdoff-range shifters
+.PHONY: all tables run check test clean layout layout-png crossings holdoff-range shifters drift model-records plots
 
 all: build/duiq_cal.vvp $(CORE_GDS)
 
@@ -42,6 +42,26 @@ holdoff-range:
 
 shifters:
 	$(PYTHON) tools/records.py shifters
+
+drift: all
+	$(PYTHON) tools/drift.py
+
+model-records: all
+	$(PYTHON) tools/model_records.py
+
+# Datasheet curves from the committed records; the waveform plot reruns the
+# function bench at tt.
+plots: layout-png run
+	cp build/function_tt.png doc/function_tt.png
+	$(PYTHON) tools/datasheet_plots.py
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow of the calibration logic
+# ------------------------------------------------------------------------------
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run_flow.py --out build/flow
 
 # ------------------------------------------------------------------------------
 # Runs, tests and sign-off

@@ -5,6 +5,17 @@
 
 .param vdd=3.3 vdd_logic=1.8 logic_first=1
 .include pixel_cal.spice
+.include duiq_cal_routed.spice
+
+* ------------------------------------------------------------------------------
+* Routed calibration logic
+* ------------------------------------------------------------------------------
+* The co-simulated duiq_cal draws no current, so its routed netlist sits beside
+* it, reset with the pixel and then idle with its clock gated (held low), and
+* adds its own current to vdd_logic. Its outputs drive nothing.
+Xrouted   0 rst_n 0 0 routed_cal routed_launch_en routed_trim0 routed_trim1
++         routed_trim2 routed_trim3 routed_trim4 routed_trim5 routed_trim6
++         routed_done routed_saturated vdd_logic 0 duiq_cal_routed
 
 Vtrig  trig 0 PULSE(0 1 150n 50p 50p 100p 100n 2)
 

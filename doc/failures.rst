@@ -263,3 +263,36 @@ section 8 with the core extracted from its drawn layout (capacitance only).
    inverter's trip. Open: the rows are judged on the extracted core, where
    they are met; the end of the pulse should follow the anode's level, and
    the item stands on the pending list.
+
+9. Model and logic flow
+-----------------------
+
+9.1 Model calibration stopped four codes short
+   The first model cancelled a trial's rst at the clock edge on which launch
+   returned, and read the sample at the edge itself. The calfront bench gives
+   a setup of -0.18 ns at tt, so the transistor sample flop still reads an rst
+   that rises just after the edge, and launch returns one clock-to-output
+   delay after it. The model kept code 21 at tt against 25. Fixed: the sample
+   decision uses the time that rst rose or is due to rise, and a trial is
+   cancelled only when launch returns before rst rises.
+
+9.2 Model anode left at 0.1 V after reset
+   M_R was first modelled as one time constant fitted to the reset time, which
+   left the model's anode at 0.1 V when the pulse ended, where the transistors
+   reach 2 mV. The next quench then started high and was 0.1 ns short. Fixed:
+   M_R is a fixed slope in saturation and a time constant in the triode
+   region, fitted to the reset time and the anode at the end of the pulse.
+
+9.3 Hold-off line not linear in the trim code
+   The line's bit delays add up to 0.30 ns more than its delay at code 127 at
+   tt, because the starved ramp saturates. The model's line is a cubic in the
+   code, fitted to nine codes with a residual of 3 ps or less.
+
+9.4 Setup slack of -1.15 ns in the flow of duiq_cal
+   duiq_cal's start synchroniser and capture flop run on the rising edge and
+   its output registers on the falling edge, so those paths get half a period
+   (2 ns), of which clock-to-output and setup take about 1.3 ns at the slow
+   view (ss, -40 C, 1.60 V). Floorplan, synthesis target, a one-level clock
+   tree and harder repair did not close it. Open: the registers must move to
+   one edge, which adds a cycle a bit and moves the end of calibration from
+   107 ns towards the 140 ns at which the benches place their photons.

@@ -9,9 +9,11 @@ At start-up a successive-approximation search in SystemVerilog trims the
 hold-off to one period (4.0 ns) of a 250 MHz clock, so the hold-off follows
 the clock and not the process, supply and temperature.
 
-The rows of the specification are judged on the schematic in ngspice with the
-kit's models. The quench, Schmitt and reset core is also drawn, and its DRC,
-LVS and extracted quench are judged in a configuration of its own (section 3).
+The rows of the specification are judged in ngspice with the kit's models, with
+the quench, Schmitt and reset core extracted from its drawn layout and the other
+blocks from their schematics. The core's DRC, LVS and extracted quench are also
+judged in a configuration of its own (section 3). The datasheet is
+doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -73,9 +75,11 @@ ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 | power (uW) | at most 200 | 199.2 |  |  |  |  | met |
 | function_typical (errors) | 0 | 0 |  |  |  |  | met |
 | function_corners (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model_agreement (%) | at most 5 | | | | | | not built, pending |
+| model_agreement (%) | at most 5 | 0.127 | | | | | met (model bench, see below) |
 | logic_bench, logic_reset | 0 | | | | | | not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | | | | | | | not built, pending |
+| flow_setup_slack (ns) | at least 0 | -1.153 | | | | | missed, pending (flow bench) |
+| flow_hold_slack (ns) | at least 0 | 0.123 | | | | | met (flow bench) |
+| flow_route_violations | 0 | 0 | | | | | met (flow bench) |
 
 The project adds rows of its own for the budgets of the architecture. The
 following table gives them from the same run.
@@ -152,6 +156,9 @@ generated file into doc/, failures included.
 | `make holdoff-range` | doc/records/holdoff_range.rst, hold-off line against all 128 codes |
 | `make shifters` | doc/records/shifters.rst, level shifters and count output |
 | `make layout-png` | doc/duiq_core_layout.png |
+| `make drift` | doc/records/drift.rst and drift.csv, hold-off drift after calibration on transistors |
+| `make model-records` | doc/records/model_*.csv, the model fitted at every corner: hold-off against code, count rate under Poisson light, drift curves |
+| `make plots` | the datasheet's plots in doc/ |
 | `make tables` | gm/ID and delay tables in build/tables/ |
 
 Python packages are listed in requirements.txt. ngspice 45, Icarus Verilog 13,
@@ -209,11 +216,22 @@ run folders (first deck written to last log line).
 | design/ | one subcircuit a block, sizes with their reasons |
 | layout/ | duiq_core.py, the gdstk script of the drawn core |
 | rtl/ | duiq_cal.sv |
+| model/ | real-number SystemVerilog model, its testbenches and fitted parameters |
 | bench/ | SPAD model, fixtures, co-simulation wrapper and one deck per bench |
 | signoff/ | configurations, the locked limits, signoff/pending |
 | tools/ | table builders, record and crossing runners, plots |
 | tests/ | Python tests, tests/cases/ (own inputs), tests/faults/ (planted faults) |
 | doc/ | design review, design failures, records, plots |
+
+The model bench (tools/model_bench.py) fits the model from block runs with the
+extracted core, lets duiq_cal calibrate the model in Icarus, and simulates the
+transistor pixel at the model's code. In `signoff sim signoff/duiq.toml model`
+on the working tree of this commit it gave a dead time of 5.664 ns from the
+model and 5.671 ns from the transistors at code 25 at tt (0.127 %), and 0.019
+to 0.038 % at ss_cold and ss_hot (`make model-records`). The planted fault
+tests/faults/holdoff_bank_gate.patch (the 64-unit bank switched by trim5) is a
+[[fault]] of signoff/duiq.toml caught by model_agreement: in the same run on a
+patched copy the error was 41.3 %.
 
 Two planted faults are [[fault]] entries of signoff/duiq_core.toml:
 tests/faults/core_mq_width.patch (a dropped digit in M_Q's width in the core's
