@@ -74,6 +74,163 @@ saturated  out        set when the code ends at 0 or 127
 
 The following table gives the conditions over which every row of section 4 is
 judged.
+
+================================  ==========  ==========  ==========
+parameter                         min         typical     max
+================================  ==========  ==========  ==========
+vdd (V)                           2.97        3.3         3.63
+vdd_logic (V)                     1.62        1.8         1.98
+temperature (C)                   -20         27          85
+calibration clock (MHz)                       250
+SPAD excess bias (V)                          2.5
+SPAD breakdown resistance (kOhm)              3.07
+SPAD latch current (uA)                       100
+SPAD stray capacitance (pF)                   0.783
+================================  ==========  ==========  ==========
+
+The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold and ss_hot (2.97 V, 1.62 V,
+-20 and 85 C, resistors and capacitors high), and ff_cold and ff_hot (3.63 V,
+1.98 V, -20 and 85 C, resistors and capacitors low).
+
+4. Electrical characteristics
+-----------------------------
+
+The following table gives every row of the specification with its limit and its
+figure at each corner, from ``signoff run signoff/duiq.toml`` in the .ci/run of
+commit c618af8 on a clean clone. The front end figures are taken with duiq_core
+extracted from its layout (marked extracted), the model row from the model
+bench, the logic rows from Icarus and the flow rows from the routed netlist.
+
+==========================  =============  =======  =======  =======  =======  =======  =========
+row                         limit          tt       ss_cold  ss_hot   ff_cold  ff_hot   source
+==========================  =============  =======  =======  =======  =======  =======  =========
+quench time (ns)            at most 1.5    1.303    1.438    1.483    1.156    1.121    extracted
+avalanche at reset (uA)     at most 10     0        0        0        0        0        extracted
+reset time (ns)             at most 1.0    0.350    0.358    0.454    0.286    0.359    extracted
+hold-off (ns)               3.6 to 4.4     4.103    4.002    4.070    4.098    4.163    extracted
+count rate (Mcps)           at least 150   223.8    198.5    169.1    282.2    244.6    extracted
+count rate, stretch (Mcps)  at least 200   223.8    198.5    169.1    282.2    244.6    extracted
+power (uW)                  at most 200    199.17                                       extracted
+function, typical (errors)  0              0                                            extracted
+function, corners (errors)  0              0        0        0        0        0        extracted
+model agreement (%)         at most 5      0.127                                        model
+logic bench (failures)      0              47                                           model
+logic reset (unknowns)      0              0                                            Icarus
+flow setup slack (ns)       at least 0     -1.153                                       routed
+flow hold slack (ns)        at least 0     0.123                                        routed
+route violations            0              0                                            routed
+==========================  =============  =======  =======  =======  =======  =======  =========
+
+The stretch count rate is missed at ss_hot (169.1 Mcps against 200), and gates
+nothing. The logic bench and the flow setup slack are missed and stand in
+signoff/pending (section 8). The following table gives the hold-off after
+calibration over ten fixed-seed mismatch samples at each corner, from the same
+run (limit 3.6 to 4.4 ns).
+
+=========  ===========  ============
+corner     lowest (ns)  highest (ns)
+=========  ===========  ============
+tt         4.086        4.136
+ss_cold    3.987        4.074
+ss_hot     4.058        4.138
+ff_cold    4.088        4.115
+ff_hot     4.137        4.169
+=========  ===========  ============
+
+The following table gives the budgets of the blocks from the same run.
+
+==========================  =============  =======  =======  =======  =======  =======
+row                         limit          tt       ss_cold  ss_hot   ff_cold  ff_hot
+==========================  =============  =======  =======  =======  =======  =======
+resting anode (V)           at most 0.1    0.005    0.020    0.010    0.004    0.016
+calibration offset (ns)     -0.05 to 0.05  -0.018   +0.036   -0.008   -0.017   -0.042
+hold-off at code 0 (ns)     at most 2.5                      3.999
+hold-off at code 127 (ns)   at least 4.25                             5.384
+trim read-back (bits)       0              0        0        0        0        0
+phase errors                0              0        0        0        0        0
+reset pulse (ns)            at most 0.7    0.480    0.538    0.654    0.370    0.451
+reset margin (ns)           at least 0.05  0.130    0.180    0.200    0.084    0.092
+==========================  =============  =======  =======  =======  =======  =======
+
+The hold-off at code 0 misses its budget at ss_hot, so the shortest code cannot
+reach the stretch dead time there. The item stands in signoff/pending with its
+analysis in doc/failures.rst.
+
+.. image:: function_tt.png
+
+The plot above shows the anode, rst and count at tt from power-up through
+calibration and eight photons at 150 Mcps (function bench).
+
+5. Calibration
+--------------
+
+duiq_cal changes cal, launch_en and the trim code on the falling clock edge.
+For each bit from the MSB down, the trial code is set with launch_en, the
+launch flop starts one event on the next rising edge, the sample flop reads rst
+on the rising edge after that, and a capture flop in duiq_cal reads early one
+cycle later. The bit is kept when rst was already high, so the search ends on
+the longest code that is still shorter than one period, and the quantisation is
+one full step below the target. done is set within 24 cycles of the start edge.
+start is asynchronous and must stay high until cal rises (three cycles).
+
+.. image:: holdoff_calibrated.png
+
+The plot above gives the hold-off after calibration at each corner, nominal and
+over ten fixed-seed mismatch samples (the run of commit 3d3be2f, whose
+transistor figures equal those of c618af8).
+
+Calibration corrects the process and the temperature and supply at which it
+ran. At a fixed code the hold-off moves with both, because the starving
+current does. The following table gives the drift at the code calibrated at
+27 C and 3.3 V on transistors (``make drift``, doc/records/drift.rst).
+
+=======  ===============  ============  ============
+process  calibrated code  drift (ps/C)  drift (ps/V)
+=======  ===============  ============  ============
+tt       27               +7.44         -1773
+ss       18               +7.70         -1807
+ff       37               +7.12         -1719
+=======  ===============  ============  ============
+
+start must be asserted again once the temperature has moved by 40 C, or the
+supply by 150 mV, from its value at calibration, whichever comes first. The
+rule holds for one variable at a time and for calibration at 27 C and 3.3 V.
+When a rise of temperature comes with a fall of supply, the two drifts add,
+and a new calibration is needed before either limit is reached.
+
+6. Power
+--------
+
+The power row is taken at tt with photons at 10 Mcps over whole periods, the
+bench clock running at the pixel input and calibration idle. The following
+table gives its parts from the power bench of the run of section 4.
+
+=======================================  ==========
+part                                     value
+=======================================  ==========
+total from 3.3 V and 1.8 V (uW)          199.17
+from 3.3 V (uW)                          195.59
+from 1.8 V (uW)                          3.57
+idle logic and clock gate, 1.8 V (uW)    3.12
+idle current from 3.3 V (uA)             0.96
+energy a count (pJ)                      19.3
+=======================================  ==========
+
+The anode recharge through M_Q costs about half of the energy a count. The
+routed netlist of duiq_cal runs at transistor level beside the co-simulated
+logic, reset and then idle with its clock gated, so its own current is part of
+the total (199.168 uW, against 199.160 uW without it in the run of f116525).
+
+7. Behavioural model
+--------------------
+
+The model (model/duiq_frontend_model.sv) is real-number SystemVerilog. The
+anode voltage and the SPAD current are reals stepped every 2 ps while an event
+is in progress, and the model sleeps between events. duiq_cal connects to it
+unchanged through model/duiq_pixel_model.sv, which adds the clock gate. The
+following table gives the model's named parameters and where the model bench
+takes them from.
+
 ==========================================  =========================================================
 parameter                                   fitted from
 ==========================================  =========================================================
@@ -144,8 +301,9 @@ for less than its dead time.
 duiq_cal goes through the kit's stock OpenROAD flow on sky130hd by one script
 (flow/run_flow.py, bench flow of signoff/duiq.toml), at the 250 MHz clock with
 the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views and a
-5 % derate. The following table gives its figures from ``signoff sim
-signoff/duiq.toml flow --corner tt`` on the working tree of this commit.
+5 % derate. The following table gives its figures from the .ci/run of commit
+c618af8 (slacks and violations) and from the flow script's own OpenSTA power
+reports of the same netlist (power).
 
 =================================  =========  ==================================
 figure                             value      note
@@ -174,8 +332,8 @@ a search, rst_n during a search, a photon during calibration, and a clock that
 stops and restarts. Each check compares against the code that the model's own
 parameters give. The reset test (model/tb_reset.sv) asserts rst_n from time
 zero with the inputs unknown or toggling and checks every output for X or Z.
-The following table gives the figures of ``python3 tools/logic_bench.py`` on
-the working tree of this commit.
+The following table gives the figures of the logic bench in the .ci/run of
+commit c618af8.
 
 =====================  =======
 figure                 value
@@ -186,10 +344,12 @@ reset checks           66
 outputs left unknown   0
 =====================  =======
 
-Every failed check is start asserted again during a search. duiq_cal looks for
-a start edge only when it is idle, and the edge has passed when the search
-ends, so no new search begins after the request. The row stands in
-signoff/pending. A planted fault (tests/faults/cal_saturated_reset.patch,
+Of the failed checks, 41 (one on every hold-off line) are start asserted again
+during a search. duiq_cal looks for a start edge only when it is idle, and the
+edge has passed when the search ends, so no new search begins after the
+request. The other 6 come from the model, whose launch flop is not cleared when
+cal33 falls as the launch flop of duiq_calfront is, so after rst_n during a
+trial the next search never launches bit 6. The row stands in signoff/pending. A planted fault (tests/faults/cal_saturated_reset.patch,
 saturated left out of the reset branch) leaves eight outputs unknown after
 reset in the same bench, so logic_reset fails.
 

@@ -14,7 +14,8 @@ module tb_reset;
     // Inputs
     // --------------------------------------------------------------------------
     // The unknown set stays X until reset has been held, then runs. The
-    // toggling set runs from time zero at rates unrelated to the clock.
+    // toggling set toggles from time zero at rates unrelated to the clock,
+    // and only its clock runs on once reset has been held.
     logic rst_n;
     logic clock_unknown,  start_unknown,  early_unknown,  photon_unknown;
     logic clock_toggling, start_toggling, early_toggling, photon_toggling;

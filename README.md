@@ -55,8 +55,8 @@ following table lists the ports of the front end.
 
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit f116525 on a clean clone (the clean-clone run of 3d3be2f gave the
-same figures; later commits changed documents only).
+of commit c618af8 on a clean clone (later commits changed documents, a
+testbench comment and the pending list only).
 Every bench simulates duiq_core extracted from its drawn layout (capacitance
 only) and the other blocks from their schematics, so every figure here is of
 the extracted core. Corners are tt (3.3 V, 1.8 V, 27 C),
@@ -72,14 +72,15 @@ ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 | holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.086 to 4.136 | 3.987 to 4.074 | 4.058 to 4.138 | 4.088 to 4.115 | 4.137 to 4.169 | met |
 | count_rate (Mcps) | at least 150 | 223.8 | 198.5 | 169.1 | 282.2 | 244.6 | met |
 | count_rate_stretch (Mcps) | at least 200 | 223.8 | 198.5 | 169.1 | 282.2 | 244.6 | missed at ss_hot (stretch) |
-| power (uW) | at most 200 | 199.2 |  |  |  |  | met |
+| power (uW) | at most 200 | 199.17 |  |  |  |  | met |
 | function_typical (errors) | 0 | 0 |  |  |  |  | met |
 | function_corners (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model_agreement (%) | at most 5 | 0.127 | | | | | met (model bench, see below) |
-| logic_bench, logic_reset | 0 | | | | | | not built, pending |
-| flow_setup_slack (ns) | at least 0 | -1.153 | | | | | missed, pending (flow bench) |
-| flow_hold_slack (ns) | at least 0 | 0.123 | | | | | met (flow bench) |
-| flow_route_violations | 0 | 0 | | | | | met (flow bench) |
+| model_agreement (%) | at most 5 | 0.127 | | | | | met |
+| logic_bench (failures) | 0 | 47 | | | | | missed, pending |
+| logic_reset (unknowns) | 0 | 0 | | | | | met |
+| flow_setup_slack (ns) | at least 0 | -1.153 | | | | | missed, pending |
+| flow_hold_slack (ns) | at least 0 | 0.123 | | | | | met |
+| flow_route_violations | 0 | 0 | | | | | met |
 
 The project adds rows of its own for the budgets of the architecture. The
 following table gives them from the same run.
@@ -98,7 +99,9 @@ following table gives them from the same run.
 The calibrated code was 27 at tt, 10 at ss_cold, 1 at ss_hot, 76 at ff_cold
 and 50 at ff_hot (function bench). At tt the power bench gave an idle current
 of 0.96 uA from 3.3 V and 19.3 pJ a count, with 3.6 uW from 1.8 V, of which
-3.1 uW is the idle logic with its clock gate. signoff's own table labels every
+3.1 uW is the idle logic with its clock gate. The power bench runs the routed
+netlist of duiq_cal at transistor level beside the co-simulated logic, with
+its clock gated, so its own current is part of the row. signoff's own table labels every
 figure of this configuration 'met on the schematic', while its notes list
 duiq_core apart from the cells simulated from their SPICE netlists; the
 quench time of 1.483 ns at ss_hot is the extracted core's (the schematic core
@@ -194,20 +197,26 @@ bench runs only at ss_hot and ff_cold.
 
 | bench | time (s) | budget (s) |
 |---|---|---|
-| quench | 74 | 30 |
-| avalanche | 44 | 30 |
-| reset | 36 | 30 |
-| rate | 64 | 45 |
-| holdoff | 113 | 60 |
-| power | 160 | 120 |
-| function | 107 | 120 |
-| phase | 47 | 60 |
-| calfront | 70 | none |
-| readback | 9 | none |
+| quench | 79 | 30 |
+| avalanche | 49 | 30 |
+| reset | 33 | 30 |
+| rate | 53 | 45 |
+| holdoff | 156 | 60 |
+| power | 1197 | 120 |
+| function | 109 | 120 |
+| phase | 46 | 60 |
+| calfront | 69 | none |
+| readback | 8 | none |
+| model | 164 | 180 |
+| logic | 85 | 10 |
+| flow | 110 | 300 |
 
-The whole .ci/run of f116525 took 24.2 minutes on 8 cores (that of 3d3be2f
-took 19.7 minutes, with every bench but holdoff 11 to 34 % faster). The times are those of the
-run folders (first deck written to last log line).
+The whole .ci/run of c618af8 took 39.2 minutes on 8 cores, against an aim
+of 30 minutes (that of f116525 took 24.2). The power bench is the longest
+run: with the routed netlist of duiq_cal at transistor level beside the
+co-simulated logic it took 1197 s, where it took 160 s without it, and the
+spec check of signoff/duiq.toml took 2148 s. The times are those of the run
+folders (first deck or command written to last log line).
 
 ## 6. Files
 
@@ -225,10 +234,10 @@ run folders (first deck written to last log line).
 
 The model bench (tools/model_bench.py) fits the model from block runs with the
 extracted core, lets duiq_cal calibrate the model in Icarus, and simulates the
-transistor pixel at the model's code. In `signoff sim signoff/duiq.toml model`
-on the working tree of this commit it gave a dead time of 5.664 ns from the
-model and 5.671 ns from the transistors at code 25 at tt (0.127 %), and 0.019
-to 0.038 % at ss_cold and ss_hot (`make model-records`). The planted fault
+transistor pixel at the model's code. In the .ci/run above it gave a dead time of
+5.664 ns from the model and 5.671 ns from the transistors at code 25 at tt
+(0.127 %), and `make model-records` gave 0.019 to 0.202 % at the other
+corners. The planted fault
 tests/faults/holdoff_bank_gate.patch (the 64-unit bank switched by trim5) is a
 [[fault]] of signoff/duiq.toml caught by model_agreement: in the same run on a
 patched copy the error was 41.3 %.
