@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from crossings import parse_output, source_state
-from model_bench import parameter_file
+from model_bench import MODEL_SOURCES, parameter_file, parse_figures
 from spicerun import rst_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,7 +42,6 @@ RATES_MCPS = (1, 2, 5, 10, 20, 50, 100, 150, 200, 300, 500)
 DRIFT_PROCESSES = ("tt", "ss", "ff")
 DRIFT_POINTS = ((27, 3.30), (-20, 3.30), (85, 3.30), (27, 2.97), (27, 3.63))
 
-MODEL_SOURCES = ["rtl/duiq_cal.sv", "model/duiq_frontend_model.sv", "model/duiq_pixel_model.sv"]
 POINT = re.compile(r"^point (.*)$")
 
 
@@ -131,10 +130,6 @@ def points(text):
     return rows
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
-
-
 def static_sweep(include, sweep, code, name):
     return points(icarus(["model/duiq_frontend_model.sv", "model/tb_static_code.sv"], include,
                          [f"+sweep={sweep}", f"+code={code}"], name))
@@ -186,7 +181,7 @@ def count_rate(fits):
         corner, rate = job
         text = icarus(MODEL_SOURCES + ["model/tb_poisson.sv"], PARAMS / corner,
                       [f"+rate_mcps={rate}", f"+photons={PHOTONS}", f"+seed={SEED}"], f"rate_{corner}_{rate}")
-        result = figures(text)
+        result = parse_figures(text)
         incident = result["photons"] / result["span_ns"] * 1e3
         return {"corner": corner, "rate_mcps": rate, "incident_mcps": incident,
                 "count_mcps": result["counts"] / result["span_ns"] * 1e3,
