@@ -8,7 +8,7 @@
 * ------------------------------------------------------------------------------
 * Clock gate
 * ------------------------------------------------------------------------------
-Xgate_enable  start cal vss vss vdd_logic vdd_logic gate_enable
+Xgate_enable  start busy vss vss vdd_logic vdd_logic gate_enable
 +             sky130_fd_sc_hd__or2_1
 Xgate         clk gate_enable vss vss vdd_logic vdd_logic gclk
 +             sky130_fd_sc_hd__dlclkp_1
@@ -32,7 +32,7 @@ Ain_bridge    [early_in start_in rst_n_in clk_in]
 * ------------------------------------------------------------------------------
 * Both node lists run from the most significant bit of the Verilog vector.
 Alogic        [early_d start_d rst_n_d clk_d]
-+             [saturated_d done_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d
++             [busy_d saturated_d done_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d
 +              trim0_d launch_en_d cal_d] duiq_cal_logic
 
 .model duiq_cal_logic d_cosim (simulation="ivlng"
@@ -43,9 +43,9 @@ Alogic        [early_d start_d rst_n_d clk_d]
 * Output bridges and drivers
 * ------------------------------------------------------------------------------
 Aout_bridge   [cal_d launch_en_d trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d
-+              trim6_d done_d saturated_d]
++              trim6_d done_d saturated_d busy_d]
 +             [cal_out launch_en_out trim0_out trim1_out trim2_out trim3_out
-+              trim4_out trim5_out trim6_out done_out saturated_out] bridge_out
++              trim4_out trim5_out trim6_out done_out saturated_out busy_out] bridge_out
 
 .model bridge_out dac_bridge (out_low=0 out_high={vdd_logic}
 +                             out_undef={vdd_logic/2} t_rise=10p t_fall=10p)
@@ -61,6 +61,7 @@ Xout_trim5     trim5_out     vss vss vdd_logic vdd_logic trim5     sky130_fd_sc_
 Xout_trim6     trim6_out     vss vss vdd_logic vdd_logic trim6     sky130_fd_sc_hd__buf_2
 Xout_done      done_out      vss vss vdd_logic vdd_logic done      sky130_fd_sc_hd__buf_2
 Xout_saturated saturated_out vss vss vdd_logic vdd_logic saturated sky130_fd_sc_hd__buf_2
+Xout_busy      busy_out      vss vss vdd_logic vdd_logic busy      sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -82,5 +83,6 @@ Cw_trim5_out      trim5_out      vss 1f
 Cw_trim6_out      trim6_out      vss 1f
 Cw_done_out       done_out       vss 1f
 Cw_saturated_out  saturated_out  vss 1f
+Cw_busy_out       busy_out       vss 1f
 
 .ends duiq_cal_cosim

@@ -9,11 +9,11 @@
 //
 //   vector         bits, most significant first
 //   spice_in       early, start, rst_n, clk
-//   spice_out      saturated, done, trim[6:0], launch_en, cal
+//   spice_out      busy, saturated, done, trim[6:0], launch_en, cal
 
 module duiq_cal_cosim (
     input  wire [3:0]  spice_in,
-    output wire [10:0] spice_out
+    output wire [11:0] spice_out
 );
 
     duiq_cal calibration (
@@ -25,7 +25,8 @@ module duiq_cal_cosim (
         .launch_en (spice_out[1]),
         .trim      (spice_out[8:2]),
         .done      (spice_out[9]),
-        .saturated (spice_out[10])
+        .saturated (spice_out[10]),
+        .busy      (spice_out[11])
     );
 
 endmodule

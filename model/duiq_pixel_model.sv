@@ -20,11 +20,12 @@ module duiq_pixel_model (
     logic gclk;
     logic launch_en;
     logic early;
+    logic busy;
 
     // --------------------------------------------------------------------------
     // Clock gate, as the kit's dlclkp
     // --------------------------------------------------------------------------
-    always @(clk or start or cal) if (!clk) gate_enable = start | cal;
+    always @(clk or start or busy) if (!clk) gate_enable = start | busy;
 
     assign gclk = clk & gate_enable;
 
@@ -40,7 +41,8 @@ module duiq_pixel_model (
         .launch_en (launch_en),
         .trim      (trim),
         .done      (done),
-        .saturated (saturated)
+        .saturated (saturated),
+        .busy      (busy)
     );
 
     duiq_frontend_model frontend (

@@ -11,7 +11,8 @@ module duiq_cal (
     output logic       launch_en,
     output logic [6:0] trim,
     output logic       done,
-    output logic       saturated
+    output logic       saturated,
+    output logic       busy
 );
 
     typedef enum logic [1:0] {
@@ -23,37 +24,52 @@ module duiq_cal (
 
     state_t     state, state_next;
     logic [6:0] trial, trial_next;
-    logic [6:0] trim_next;
-    logic       cal_next, launch_next, done_next, saturated_next;
-    logic [2:0] start_sync;
-    logic       start_clear_n;
-    logic       start_edge;
+    logic [6:0] trim_kept, trim_cleared;
+    logic       saturated_kept, saturated_cleared;
+    logic       cal_next, launch_next, done_next, pending, pending_next;
+    logic [1:0] start_sync;
+    logic       start_seen, start_held;
+    logic       start_request, open_search;
     logic       early_captured;
 
     // --------------------------------------------------------------------------
-    // Start synchroniser and edge detect
+    // Start synchroniser
     // --------------------------------------------------------------------------
-    // The clock stops while start and cal are both low, so these flops are
-    // cleared asynchronously by start low. Otherwise a stale 1 would hide the
-    // next start. start must therefore stay high until cal rises.
-    assign start_clear_n = rst_n & start;
-
-    always_ff @(posedge clk or negedge start_clear_n) begin
-        if (!start_clear_n)
-            start_sync <= 3'b000;
+    // The synchroniser is cleared by rst_n alone. busy keeps the clock gate
+    // open until a start has passed through it, so it always drains to zero
+    // before the clock stops and no stale 1 can hide the next request.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            start_sync <= 2'b00;
         else
-            start_sync <= {start_sync[1:0], start};
+            start_sync <= {start_sync[0], start};
     end
 
-    assign start_edge = start_sync[1] & ~start_sync[2];
+    // The falling-edge copies add one cycle, so that the request reaches the
+    // search logic from falling-edge flops and not in half a period.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_seen <= 1'b0;
+            start_held <= 1'b0;
+        end else begin
+            start_seen <= start_sync[1];
+            start_held <= start_seen;
+        end
+    end
+
+    assign start_request = start_seen & ~start_held;
+
+    assign busy = cal | pending | start_sync[1] | start_seen;
 
     // --------------------------------------------------------------------------
     // Capture flop
     // --------------------------------------------------------------------------
+    // Loaded on every rising edge and read only at the falling edge after the
+    // capture edge, where it selects between two precomputed results.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             early_captured <= 1'b0;
-        else if (state == CAPTURE)
+        else
             early_captured <= early;
     end
 
@@ -74,73 +90,97 @@ module duiq_cal (
     //   F3     bit i = captured early, F0 of the
     //          next trial
     //
-    // A search opens and closes as follows:
+    // A start request passes two rising-edge and two falling-edge flops.
+    // In IDLE it opens a search. During a search it is kept as pending and
+    // served at the next F3, the last one included, where the search starts
+    // again from bit 6. A restart anywhere else would set launch_en while the
+    // front end's launch flop is still low, which launches nothing and changes
+    // the trim under a running ramp.
     //
     //   edge                      action
-    //   first R with start high   first synchroniser flop set
-    //   second R                  second flop set, start edge seen
-    //   next F                    cal = 1, done = 0, saturated = 0, trial of bit 6
+    //   first R with start high   start_sync[0] set
+    //   second R                  start_sync[1] set
+    //   next F                    start_seen set
+    //   next F                    request seen: cal = 1, done = 0,
+    //                             saturated = 0, trial of bit 6, or pending
     //   F3 of bit 0               cal = 0, done = 1, final trim,
     //                             saturated = 1 if trim is 0 or 127
     //
-    // done follows the start edge by at most 24 cycles. The capture flop reads
-    // early a full cycle after the sample edge, which gives a slow-resolving
-    // sample flop in the front end that cycle to settle. There is no final
-    // compare of two neighbouring codes, because a second compare at the same
-    // period cannot tell which one is nearer, and the quantisation is one full
-    // step.
+    // done follows the last start edge by at most 27 cycles, 25 from IDLE.
+    // The capture flop reads early a full cycle after the sample edge, which
+    // gives a slow-resolving sample flop in the front end that cycle to
+    // settle. There is no final compare of two neighbouring codes, because a
+    // second compare at the same period cannot tell which one is nearer, and
+    // the quantisation is one full step.
 
     // --------------------------------------------------------------------------
     // Next state
     // --------------------------------------------------------------------------
+    // early_captured arrives half a period before F3, so every register it
+    // steers has both of its outcomes computed here from falling-edge state,
+    // and early_captured only selects.
+    assign open_search = start_request | pending;
+
     always_comb begin
-        state_next     = state;
-        trial_next     = trial;
-        trim_next      = trim;
-        cal_next       = cal;
-        launch_next    = 1'b0;
-        done_next      = done;
-        saturated_next = saturated;
+        state_next        = state;
+        trial_next        = trial;
+        trim_kept         = trim;
+        trim_cleared      = trim;
+        cal_next          = cal;
+        launch_next       = 1'b0;
+        done_next         = done;
+        saturated_kept    = saturated;
+        saturated_cleared = saturated;
+        pending_next      = pending;
 
         case (state)
-            IDLE: begin
-                if (start_edge) begin
-                    state_next     = LAUNCH;
-                    trial_next     = 7'b1000000;
-                    trim_next      = 7'b1000000;
-                    cal_next       = 1'b1;
-                    launch_next    = 1'b1;
-                    done_next      = 1'b0;
-                    saturated_next = 1'b0;
-                end
+            IDLE: ;
+
+            LAUNCH: begin
+                state_next   = SAMPLE;
+                pending_next = pending | start_request;
             end
 
-            LAUNCH:
-                state_next = SAMPLE;
+            SAMPLE: begin
+                state_next   = CAPTURE;
+                pending_next = pending | start_request;
+            end
 
-            SAMPLE:
-                state_next = CAPTURE;
-
-            CAPTURE: begin
-                trim_next = early_captured ? trim : (trim & ~trial);
-
+            CAPTURE:
                 if (trial == 7'b0000001) begin
-                    state_next     = IDLE;
-                    trial_next     = 7'b0000000;
-                    cal_next       = 1'b0;
-                    done_next      = 1'b1;
-                    saturated_next = (trim_next == 7'd0) || (trim_next == 7'd127);
+                    state_next        = IDLE;
+                    trial_next        = 7'b0000000;
+                    trim_cleared      = trim & ~trial;
+                    cal_next          = 1'b0;
+                    done_next         = 1'b1;
+                    saturated_kept    = (trim == 7'd127);
+                    saturated_cleared = ((trim & ~trial) == 7'd0);
                 end else begin
-                    state_next  = LAUNCH;
-                    trial_next  = trial >> 1;
-                    trim_next   = trim_next | (trial >> 1);
-                    launch_next = 1'b1;
+                    state_next   = LAUNCH;
+                    trial_next   = trial >> 1;
+                    trim_kept    = trim | (trial >> 1);
+                    trim_cleared = (trim & ~trial) | (trial >> 1);
+                    launch_next  = 1'b1;
                 end
-            end
 
             default:
                 state_next = IDLE;
         endcase
+
+        // A request opens a search from IDLE, or again from bit 6 at a
+        // trial boundary.
+        if (open_search && (state == IDLE || state == CAPTURE)) begin
+            state_next        = LAUNCH;
+            trial_next        = 7'b1000000;
+            trim_kept         = 7'b1000000;
+            trim_cleared      = 7'b1000000;
+            cal_next          = 1'b1;
+            launch_next       = 1'b1;
+            done_next         = 1'b0;
+            saturated_kept    = 1'b0;
+            saturated_cleared = 1'b0;
+            pending_next      = 1'b0;
+        end
     end
 
     // --------------------------------------------------------------------------
@@ -155,14 +195,16 @@ module duiq_cal (
             launch_en <= 1'b0;
             done      <= 1'b0;
             saturated <= 1'b0;
+            pending   <= 1'b0;
         end else begin
             state     <= state_next;
             trial     <= trial_next;
-            trim      <= trim_next;
+            trim      <= early_captured ? trim_kept : trim_cleared;
             cal       <= cal_next;
             launch_en <= launch_next;
             done      <= done_next;
-            saturated <= saturated_next;
+            saturated <= early_captured ? saturated_kept : saturated_cleared;
+            pending   <= pending_next;
         end
     end
 

@@ -16,7 +16,7 @@ module tb_duiq_cal;
     logic       early = 1'bx;
     logic       gate_latched = 1'b0;
     wire        gclk;
-    wire        cal, launch_en, done, saturated;
+    wire        cal, launch_en, done, saturated, busy;
     wire  [6:0] trim;
 
     real        delay_offset, delay_step;
@@ -42,7 +42,8 @@ module tb_duiq_cal;
         .launch_en (launch_en),
         .trim      (trim),
         .done      (done),
-        .saturated (saturated)
+        .saturated (saturated),
+        .busy      (busy)
     );
 
     // --------------------------------------------------------------------------
@@ -50,7 +51,7 @@ module tb_duiq_cal;
     // --------------------------------------------------------------------------
     always #2000 clock = ~clock;
 
-    always @* if (!clock) gate_latched = start | cal;
+    always @* if (!clock) gate_latched = start | busy;
 
     assign gclk = clock & gate_latched;
 
