@@ -58,10 +58,14 @@ plots: layout-png run
 # ------------------------------------------------------------------------------
 # OpenROAD flow of the calibration logic
 # ------------------------------------------------------------------------------
-.PHONY: flow
+.PHONY: flow flow-netlist
 
 flow:
 	$(PYTHON) flow/run_flow.py --out build/flow
+
+# Rewrites bench/duiq_cal_routed.spice from this run
+flow-netlist:
+	$(PYTHON) flow/run_flow.py --out build/flow --update
 
 # ------------------------------------------------------------------------------
 # Runs, tests and sign-off

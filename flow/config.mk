@@ -16,9 +16,15 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export CAL_SDC            = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The start edge and the captured early reach the falling-edge registers in
-# half a period, so the logic is mapped for that.
+# ABC maps with the typical Liberty, at which the cells are about 2.5 times
+# faster than at the slow view, so it aims at half the period.
 export ABC_CLOCK_PERIOD_IN_PS = 2000
+
+# early reaches the trim register late in the cycle. synth_keep.tcl moves its
+# select into a module of its own, so that the select stays the last gate
+# ahead of the register.
+export SYNTH_CANONICALIZE_TCL = $(FLOW_DIR)/synth_keep.tcl
+export SYNTH_KEEP_MODULES     = duiq_cal_select
 
 # ------------------------------------------------------------------------------
 # Corners

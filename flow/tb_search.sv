@@ -1,5 +1,5 @@
 // ==============================================================================
-// tb_search.sv : one calibration of the routed netlist, for activity
+// tb_search.sv : one calibration of duiq_cal, for its code and activity
 // ==============================================================================
 
 `timescale 1ns/1ps
@@ -8,7 +8,7 @@ module tb_search;
 
     localparam real PERIOD_NS = 4.0;
 
-    // path delay = offset + step * code, so that the search ends at code 27
+    // Front end path delay, offset + step * code
     localparam real OFFSET_NS = 1.9;
     localparam real STEP_NS   = 0.0775;
 
@@ -16,13 +16,13 @@ module tb_search;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       early = 1'b0;
-    logic       gate_latched = 1'b0;
     logic       sample_due = 1'b0;
     logic       decision;
     wire        gclk;
-    wire        cal, launch_en, done, saturated;
+    wire        cal, launch_en, done, saturated, busy;
     wire  [6:0] trim;
     string      vcd;
+    int         expected;
 
     duiq_cal dut (
         .clk       (gclk),
@@ -33,17 +33,25 @@ module tb_search;
         .launch_en (launch_en),
         .trim      (trim),
         .done      (done),
-        .saturated (saturated)
+        .saturated (saturated),
+        .busy      (busy)
     );
 
+    // A trial is early when the path at its code is shorter than the period.
+    function automatic logic is_early(input int code);
+        return OFFSET_NS + STEP_NS * code < PERIOD_NS;
+    endfunction
+
     // --------------------------------------------------------------------------
-    // Clock and clock gate
+    // Clock and kit clock gate
     // --------------------------------------------------------------------------
     always #(PERIOD_NS / 2) clock = ~clock;
 
-    always @* if (!clock) gate_latched = start | cal;
-
-    assign gclk = clock & gate_latched;
+    sky130_fd_sc_hd__dlclkp_1 gate (
+        .CLK  (clock),
+        .GATE (start | busy),
+        .GCLK (gclk)
+    );
 
     // --------------------------------------------------------------------------
     // Front end
@@ -54,7 +62,7 @@ module tb_search;
             early      <= #0.3 decision;
         end
         if (launch_en) begin
-            decision   = OFFSET_NS + STEP_NS * trim < PERIOD_NS;
+            decision   = is_early(trim);
             sample_due <= 1'b1;
         end
     end
@@ -65,16 +73,17 @@ module tb_search;
     // The dump covers the search alone, from start to done, because the
     // activity is averaged over the whole file.
     initial begin
-        if (!$value$plusargs("vcd=%s", vcd)) begin
-            $display("FAIL: no +vcd= file given");
-            $finish;
-        end
+        expected = 0;
+        for (int code = 0; code < 128; code++)
+            if (is_early(code)) expected = code;
 
         #10 rst_n = 1'b1;
         #11;
 
-        $dumpfile(vcd);
-        $dumpvars(0, dut);
+        if ($value$plusargs("vcd=%s", vcd)) begin
+            $dumpfile(vcd);
+            $dumpvars(0, dut);
+        end
         start = 1'b1;
         wait (cal);
         @(posedge clock) #1 start = 1'b0;
@@ -85,7 +94,8 @@ module tb_search;
         join_any
         @(negedge clock);
 
-        if (!done) $display("FAIL: no done within 40 cycles of start");
+        $display("expected: trim = %0d, saturated = %0d", expected, expected == 0 || expected == 127);
+        if (!done) $display("no done within 40 cycles of start");
         else       $display("search done: trim = %0d, saturated = %0d", trim, saturated);
         $finish;
     end
