@@ -97,11 +97,21 @@ module duiq_frontend_model (
     // --------------------------------------------------------------------------
     always @(cal) cal33 <= #(SHIFT_UP_NS * 1000.0) cal;
 
-    // The mux hands sch_int back to the Schmitt trigger when cal falls, so an
-    // avalanche quenched during the search is reset through the hold-off path
-    // then. When cal rises, a reset that has not started is dropped.
+    // cal33 low drives cal_b high, which forces the launch flop high and the
+    // sample flop low, and frees the kill latch, which ends a reset under way
+    // once round its loop. The mux hands sch_int back to the Schmitt trigger,
+    // so a launched ramp runs on only while sch is low, and an avalanche
+    // quenched during the search is reset through the hold-off path. When cal
+    // rises, a reset that has not started is dropped.
     always @(negedge cal33) begin
-        if (!sch && !rst && rst_rise_at == NEVER)
+        launch = 1'b1;
+        sample = 1'b0;
+        if (rst) begin
+            if (rst_fall_at > now_ns() + PULSE_NS)
+                rst_fall_at = now_ns() + PULSE_NS;
+        end else if (sch)
+            rst_rise_at = NEVER;
+        else if (rst_rise_at == NEVER)
             rst_rise_at = now_ns() + holdoff_path(trim) - SCHMITT_NS;
         -> wake;
     end
@@ -141,7 +151,6 @@ module duiq_frontend_model (
 
         deadline = now_ns() - SETUP_NS;
         sample = rst ? (rst_rose_at <= deadline) : (rst_rise_at <= deadline);
-        early <= #((CLOCK_TO_LAUNCH_NS + SHIFT_DOWN_NS) * 1000.0) sample;
 
         if (cal33 && launch_en33 && launch) begin
             launch = 1'b0;
@@ -157,6 +166,9 @@ module duiq_frontend_model (
         end
     end
 
+    always @(sample or cal33)
+        early <= #((CLOCK_TO_LAUNCH_NS + SHIFT_DOWN_NS) * 1000.0) (sample & cal33);
+
     // --------------------------------------------------------------------------
     // Analog loop
     // --------------------------------------------------------------------------
@@ -168,9 +180,35 @@ module duiq_frontend_model (
             && (anode_v - REST_V) < 0.01 && (REST_V - anode_v) < 0.01;
     endfunction
 
+    // Only the timers move while the anode rests, as it does through every
+    // trial of a search, so the loop waits for the first of them instead of
+    // stepping to it.
+    function automatic bit resting();
+        return !latched && spad_state < 1.0e-9 && !photon_due && !tripped && !pullup_on
+            && !waiting_reset && (sch || sch_rise_at != NEVER)
+            && (anode_v - REST_V) < 1.0e-6 && (REST_V - anode_v) < 1.0e-6;
+    endfunction
+
+    function automatic real next_due();
+        real due;
+        due = rst_rise_at;
+        if (rst_fall_at  < due) due = rst_fall_at;
+        if (sch_rise_at  < due) due = sch_rise_at;
+        if (count_on_at  < due) due = count_on_at;
+        if (count_off_at < due) due = count_off_at;
+        return due;
+    endfunction
+
     always begin
         if (quiet())
             @(wake);
+        else if (resting() && next_due() - now_ns() > 2.0 * STEP_NS) begin
+            fork
+                #((next_due() - now_ns() - STEP_NS) * 1000.0 + 0.001);
+                @(wake);
+            join_any
+            disable fork;
+        end
         #(STEP_NS * 1000.0);
         step();
     end

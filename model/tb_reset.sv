@@ -6,9 +6,12 @@
 
 module tb_reset;
 
-    localparam int RESET_CYCLES   = 8;
-    localparam int RELEASE_CYCLES = 4;
-    localparam int SEARCH_CYCLES  = 32;
+    `include "duiq_model_params.svh"
+
+    localparam int  RESET_CYCLES   = 8;
+    localparam int  RELEASE_CYCLES = 4;
+    localparam int  SEARCH_CYCLES  = 32;
+    localparam real PERIOD_NS      = 4.0;
 
     // --------------------------------------------------------------------------
     // Inputs
@@ -42,9 +45,9 @@ module tb_reset;
     // --------------------------------------------------------------------------
     // Devices
     // --------------------------------------------------------------------------
-    wire       cal_a, launch_a, done_a, saturated_a;
+    wire       cal_a, launch_a, done_a, saturated_a, busy_a;
     wire [6:0] trim_a;
-    wire       cal_b, launch_b, done_b, saturated_b;
+    wire       cal_b, launch_b, done_b, saturated_b, busy_b;
     wire [6:0] trim_b;
     wire       cal_c, done_c, saturated_c, count_c;
     wire [6:0] trim_c;
@@ -60,7 +63,8 @@ module tb_reset;
         .launch_en (launch_a),
         .trim      (trim_a),
         .done      (done_a),
-        .saturated (saturated_a)
+        .saturated (saturated_a),
+        .busy      (busy_a)
     );
 
     duiq_cal logic_toggling (
@@ -72,7 +76,8 @@ module tb_reset;
         .launch_en (launch_b),
         .trim      (trim_b),
         .done      (done_b),
-        .saturated (saturated_b)
+        .saturated (saturated_b),
+        .busy      (busy_b)
     );
 
     duiq_pixel_model pixel_unknown (
@@ -100,10 +105,46 @@ module tb_reset;
     );
 
     // --------------------------------------------------------------------------
+    // Launches
+    // --------------------------------------------------------------------------
+    // The bare logic launches on each rising edge with launch_en high, the
+    // pixels where their front end's launch flop drops.
+    int launches_a = 0;
+    int launches_b = 0;
+    int launches_c = 0;
+    int launches_d = 0;
+
+    always @(posedge clock_unknown)  if (launch_a === 1'b1) launches_a += 1;
+    always @(posedge clock_toggling) if (launch_b === 1'b1) launches_b += 1;
+    always @(negedge pixel_unknown.frontend.launch)  launches_c += 1;
+    always @(negedge pixel_toggling.frontend.launch) launches_d += 1;
+
+    // --------------------------------------------------------------------------
+    // Expected codes
+    // --------------------------------------------------------------------------
+    // early is held low at the bare logic, so every trial is cleared and the
+    // search ends at code 0, saturated. The pixels see no photon and end on
+    // the longest code of the fitted line that is still shorter than one
+    // period.
+    function automatic int pixel_code();
+        real units;
+        int  code;
+        code = 0;
+        for (int candidate = 0; candidate < 128; candidate++) begin
+            units = candidate;
+            if (PATH_CODE0_NS + units * (LINE_NS_PER_CODE + units * (LINE_NS_PER_CODE2 + units * LINE_NS_PER_CODE3))
+                + CLOCK_TO_LAUNCH_NS + SETUP_NS - SCHMITT_NS < PERIOD_NS)
+                code = candidate;
+        end
+        return code;
+    endfunction
+
+    // --------------------------------------------------------------------------
     // Checks
     // --------------------------------------------------------------------------
     int unknowns = 0;
     int checks   = 0;
+    int failures = 0;
 
     task automatic known(input string device, input string stage, input string name, input logic [6:0] value,
                          input int width);
@@ -117,28 +158,43 @@ module tb_reset;
         end
     endtask
 
+    task automatic searched(input string device, input logic cal, input logic done, input logic [6:0] trim,
+                            input logic saturated, input int launches, input int code);
+        checks += 1;
+        if (cal !== 1'b0 || done !== 1'b1 || trim !== 7'(code) || saturated !== (code == 0 || code == 127)
+            || launches != 7) begin
+            failures += 1;
+            $display("FAIL %s after a search: cal %b, done %b, code %0d (%0d expected), saturated %b, %0d launches",
+                     device, cal, done, trim, code, saturated, launches);
+        end
+    endtask
+
     task automatic check_all(input string stage);
         known("duiq_cal, unknown inputs",   stage, "cal",       cal_a,                     1);
         known("duiq_cal, unknown inputs",   stage, "launch_en", launch_a,                  1);
         known("duiq_cal, unknown inputs",   stage, "trim",      trim_a,                    7);
         known("duiq_cal, unknown inputs",   stage, "done",      done_a,                    1);
         known("duiq_cal, unknown inputs",   stage, "saturated", saturated_a,               1);
+        known("duiq_cal, unknown inputs",   stage, "busy",      busy_a,                    1);
         known("duiq_cal, toggling inputs",  stage, "cal",       cal_b,                     1);
         known("duiq_cal, toggling inputs",  stage, "launch_en", launch_b,                  1);
         known("duiq_cal, toggling inputs",  stage, "trim",      trim_b,                    7);
         known("duiq_cal, toggling inputs",  stage, "done",      done_b,                    1);
         known("duiq_cal, toggling inputs",  stage, "saturated", saturated_b,               1);
+        known("duiq_cal, toggling inputs",  stage, "busy",      busy_b,                    1);
         known("pixel, unknown inputs",      stage, "cal",       cal_c,                     1);
         known("pixel, unknown inputs",      stage, "launch_en", pixel_unknown.launch_en,   1);
         known("pixel, unknown inputs",      stage, "trim",      trim_c,                    7);
         known("pixel, unknown inputs",      stage, "done",      done_c,                    1);
         known("pixel, unknown inputs",      stage, "saturated", saturated_c,               1);
+        known("pixel, unknown inputs",      stage, "busy",      pixel_unknown.busy,        1);
         known("pixel, unknown inputs",      stage, "count",     count_c,                   1);
         known("pixel, toggling inputs",     stage, "cal",       cal_d,                     1);
         known("pixel, toggling inputs",     stage, "launch_en", pixel_toggling.launch_en,  1);
         known("pixel, toggling inputs",     stage, "trim",      trim_d,                    7);
         known("pixel, toggling inputs",     stage, "done",      done_d,                    1);
         known("pixel, toggling inputs",     stage, "saturated", saturated_d,               1);
+        known("pixel, toggling inputs",     stage, "busy",      pixel_toggling.busy,       1);
         known("pixel, toggling inputs",     stage, "count",     count_d,                   1);
     endtask
 
@@ -168,9 +224,14 @@ module tb_reset;
         start_toggling = 1'b0;
         #(SEARCH_CYCLES * 4000);
         check_all("after a search");
+        searched("duiq_cal, unknown inputs",  cal_a, done_a, trim_a, saturated_a, launches_a, 0);
+        searched("duiq_cal, toggling inputs", cal_b, done_b, trim_b, saturated_b, launches_b, 0);
+        searched("pixel, unknown inputs",     cal_c, done_c, trim_c, saturated_c, launches_c, pixel_code());
+        searched("pixel, toggling inputs",    cal_d, done_d, trim_d, saturated_d, launches_d, pixel_code());
 
         $display("reset_checks = %0d", checks);
         $display("reset_unknowns = %0d", unknowns);
+        $display("reset_failures = %0d", failures);
         $finish;
     end
 
