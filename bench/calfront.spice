@@ -11,6 +11,7 @@
 .param vdd=3.3 vdd_logic=1.8
 .param cal=1
 .param trst=30n
+.param setup_search=1
 
 * ==============================================================================
 * Supplies
@@ -74,12 +75,19 @@ XMRG   vss rst_sample vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=15  as=
 * ==============================================================================
 .include schmitt_reference.spice
 
+* setup_search=0 leaves out the setup search, for the model bench, which takes
+* only the launch and Schmitt paths from this deck
+Vsearch  search_level  0 {setup_search}
+
 .control
 set num_threads=1
 
 * Schmitt upper threshold
 save v(reference_vdd) v(reference_slow) v(reference_fast) v(reference_sch_slow) v(reference_sch_fast)
++ v(search_level)
 tran 20p 42n
+meas tran search_flag find v(search_level) at=1n
+set search = $&search_flag
 * Inline, because sourcing a file would replace the circuit that alterparam acts on
 meas tran reference_supply find v(reference_vdd) at=1n
 let reference_half = reference_supply/2
@@ -115,49 +123,60 @@ let tcq = -1
 meas tran tcq trig v(clk33) val=$halfway rise=1 targ v(sch_int) val=$halfway td=15n fall=1
 set t_cq = $&tcq
 
-* Setup of the sample flop for rst rising, by bisection of the rst edge
-* around the second clock edge
-set lo = 18.5e-9
-set hi = 21.5e-9
-set driver = -1
-set t_clock = -1
-repeat 12
-  let mid = ($lo + $hi)/2
-  set trial = $&mid
-  alterparam trst = $trial
-  reset
-  tran 5p 23.6n 0 20p
-  let early = -1
-  let t_edge = -1
-  let t_rst = -1
-  meas tran early find v(early33) at=23.5n
-  meas tran t_edge when v(clk33)=$halfway rise=2
-  meas tran t_rst when v(rst_sample)=$halfway rise=1
-  let drv = t_rst - $trial
-  set driver = $&drv
-  set t_clock = $&t_edge
-  if early > $halfway
-    set lo = $trial
-  else
-    set hi = $trial
-  end
-end
-let boundary = ($lo + $hi)/2 + $driver
-let t_setup = $t_clock - boundary
-
-* Figures
-let t_cq_ns = $t_cq*1e9
-let t_setup_ns = t_setup*1e9
-let t_schmitt_ns = $t_schmitt*1e9
-let offset_ns = t_cq_ns + t_setup_ns - t_schmitt_ns
-let schmitt_threshold_v = $threshold
-if ($threshold lt 0) or ($ok_schmitt lt 0) or ($t_cq lt 0) or ($driver lt 0) or ($t_clock lt 0)
+if ($threshold lt 0) or ($ok_schmitt lt 0) or ($t_cq lt 0)
   echo "Error: a calibration offset measure found nothing"
 end
-if ($hi - $lo) gt 1e-9
-  echo "Error: the setup search did not converge"
+
+if $search gt 0.5
+  * Setup of the sample flop for rst rising, by bisection of the rst edge
+  * around the second clock edge
+  set lo = 18.5e-9
+  set hi = 21.5e-9
+  set driver = -1
+  set t_clock = -1
+  repeat 12
+    let mid = ($lo + $hi)/2
+    set trial = $&mid
+    alterparam trst = $trial
+    reset
+    tran 5p 23.6n 0 20p
+    let early = -1
+    let t_edge = -1
+    let t_rst = -1
+    meas tran early find v(early33) at=23.5n
+    meas tran t_edge when v(clk33)=$halfway rise=2
+    meas tran t_rst when v(rst_sample)=$halfway rise=1
+    let drv = t_rst - $trial
+    set driver = $&drv
+    set t_clock = $&t_edge
+    if early > $halfway
+      set lo = $trial
+    else
+      set hi = $trial
+    end
+  end
+  let boundary = ($lo + $hi)/2 + $driver
+  let t_setup = $t_clock - boundary
+
+  * Figures
+  let t_cq_ns = $t_cq*1e9
+  let t_setup_ns = t_setup*1e9
+  let t_schmitt_ns = $t_schmitt*1e9
+  let offset_ns = t_cq_ns + t_setup_ns - t_schmitt_ns
+  let schmitt_threshold_v = $threshold
+  if ($driver lt 0) or ($t_clock lt 0)
+    echo "Error: a setup measure found nothing"
+  end
+  if ($hi - $lo) gt 1e-9
+    echo "Error: the setup search did not converge"
+  end
+  print offset_ns t_cq_ns t_setup_ns t_schmitt_ns schmitt_threshold_v
+else
+  let t_cq_ns = $t_cq*1e9
+  let t_schmitt_ns = $t_schmitt*1e9
+  let schmitt_threshold_v = $threshold
+  print t_cq_ns t_schmitt_ns schmitt_threshold_v
 end
-print offset_ns t_cq_ns t_setup_ns t_schmitt_ns schmitt_threshold_v
 .endc
 
 .end

@@ -1,21 +1,10 @@
-* power at 10 Mcps after calibration, bench clock running
+* pixel power at 10 Mcps after calibration, bench clock running
 * ==============================================================================
-* power.spice : supply power, idle current and energy a count
+* power.spice : pixel supply power, idle current and energy a count
 * ==============================================================================
 
 .param vdd=3.3 vdd_logic=1.8 logic_first=1
 .include pixel_cal.spice
-.include duiq_cal_routed.spice
-
-* ------------------------------------------------------------------------------
-* Routed calibration logic
-* ------------------------------------------------------------------------------
-* The co-simulated duiq_cal draws no current, so its routed netlist sits beside
-* it, reset with the pixel and then idle with its clock gated (held low), and
-* adds its own current to vdd_logic. Its outputs drive nothing.
-Xrouted   0 rst_n 0 0 routed_cal routed_launch_en routed_trim0 routed_trim1
-+         routed_trim2 routed_trim3 routed_trim4 routed_trim5 routed_trim6
-+         routed_done routed_saturated vdd_logic 0 duiq_cal_routed
 
 Vtrig  trig 0 PULSE(0 1 150n 50p 50p 100p 100n 2)
 
@@ -75,13 +64,15 @@ let idle_logic_uw = idle_logic_w*1e6
 * Figures
 * ------------------------------------------------------------------------------
 * A measure that found nothing keeps its -1, and a negative energy cannot
-* pass, so either one voids the figures.
-let power_uw = (supply_uw + logic_uw)*1e6
+* pass, so either one voids the figures. The co-simulated duiq_cal draws no
+* current of its own, so tools/power_bench.py adds that of the routed netlist
+* from bench/cal_idle.spice.
+let pixel_power_uw = (supply_uw + logic_uw)*1e6
 let supply_power_uw = supply_uw*1e6
 let logic_power_uw = logic_uw*1e6
 if (supply_uw lt 0) or (logic_uw lt 0) or (idle_supply_w lt 0) or (idle_early_a lt 0) or (idle_late_a lt 0) or (event1_supply_j lt 0) or (event2_supply_j lt 0)
   echo "Error: a power measure found nothing"
-  let power_uw = 1e6
+  let pixel_power_uw = 1e6
   let energy_pj = 1e6
   let idle_ua = 1e6
 end
@@ -89,5 +80,5 @@ if (event1_pj le 0) or (event2_pj le 0)
   echo "Error: an event used less energy than the idle circuit"
   let energy_pj = 1e6
 end
-print power_uw supply_power_uw logic_power_uw idle_ua idle_drift_ua idle_logic_uw energy_pj event1_pj event2_pj calibrated_code
+print pixel_power_uw supply_power_uw logic_power_uw idle_ua idle_drift_ua idle_logic_uw energy_pj event1_pj event2_pj calibrated_code
 .endc

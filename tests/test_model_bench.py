@@ -77,6 +77,123 @@ def test_line_fit_reports_a_wrong_bank():
 
 
 # ------------------------------------------------------------------------------
+# Calibration offset on the pixel
+# ------------------------------------------------------------------------------
+def offset_figures(periods, flip, vdd_logic=1.8):
+    figures = {}
+    for index, period in enumerate(periods):
+        figures[f"period_ns_{index}"] = period
+        figures[f"early_v_{index}"] = vdd_logic if period > flip else 2e-7
+    return figures
+
+
+def pixel_with_flip(flip, holdoff):
+    """Runner of a pixel whose early turns high above a known period."""
+    calls = []
+
+    def run(code, periods, stage):
+        calls.append((code, stage))
+        return {"trials": model_bench.trial_results(offset_figures(periods, flip), 1.8), "holdoff_ns": holdoff}
+
+    return run, calls
+
+
+def test_offset_codes_straddle_the_boundary():
+    assert model_bench.offset_codes(27) == (27, 28)
+    assert model_bench.offset_codes(0) == (0, 1)
+    assert model_bench.offset_codes(127) == (126, 127)
+    for code in (128, -1, 27.5):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.offset_codes(code)
+
+
+def test_offset_of_a_known_flip_period():
+    run, calls = pixel_with_flip(3.9812, 4.1148)
+    point = model_bench.offset_at_code(run, 27)
+    assert calls == [(27, "coarse"), (27, "fine")]
+    assert point["step_ns"] < 0.012
+    assert point["flip_ns"] == pytest.approx(3.9812, abs=0.006)
+    assert point["offset_ns"] == pytest.approx(-0.1336, abs=0.006)
+
+
+def test_offset_above_the_holdoff_is_positive():
+    run, _ = pixel_with_flip(4.2301, 4.1802)
+    assert model_bench.offset_at_code(run, 40)["offset_ns"] == pytest.approx(0.0499, abs=0.006)
+
+
+def test_flip_bracket_in_either_order():
+    trials = [(3.9, False), (4.0, True), (3.95, False), (4.1, True)]
+    assert model_bench.flip_bracket(trials) == (3.95, 4.0)
+    assert model_bench.flip_bracket(list(reversed(trials))) == (3.95, 4.0)
+
+
+@pytest.mark.parametrize("trials", [
+    [(3.9, True), (4.0, True)],
+    [(3.9, False), (4.0, False)],
+    [(3.9, False), (3.95, True), (4.0, False), (4.1, True)],
+    [(3.9, True), (4.0, False)],
+])
+def test_flip_bracket_without_one_clean_flip_fails(trials):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.flip_bracket(trials)
+
+
+def test_fine_periods_split_the_step():
+    periods = model_bench.fine_periods(3.957, 4.043)
+    assert len(periods) == model_bench.TRIALS
+    assert periods[0] == pytest.approx(3.957 + 0.086 / 9)
+    assert periods[-1] == pytest.approx(4.043 - 0.086 / 9)
+
+
+def test_period_parameters_and_their_range():
+    parameters = model_bench.period_parameters(model_bench.COARSE_PERIODS_NS)
+    assert parameters["period0"] == "3.700000n"
+    assert parameters["period7"] == "4.300000n"
+    with pytest.raises(model_bench.BenchError):
+        model_bench.period_parameters(model_bench.COARSE_PERIODS_NS[:-1])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.period_parameters((6.0,) * model_bench.TRIALS)
+
+
+def test_trial_results_read_early_against_the_logic_supply():
+    figures = offset_figures(model_bench.COARSE_PERIODS_NS, 4.0, 1.62)
+    trials = model_bench.trial_results(figures, 1.62)
+    assert [early for _, early in trials] == [False] * 4 + [True] * 4
+
+
+@pytest.mark.parametrize("name, value", [("early_v_3", 0.9), ("early_v_5", float("nan")), ("period_ns_2", None)])
+def test_unresolved_or_missing_trials_fail(name, value):
+    figures = offset_figures(model_bench.COARSE_PERIODS_NS, 4.0)
+    if value is None:
+        del figures[name]
+    else:
+        figures[name] = value
+    with pytest.raises(model_bench.BenchError):
+        model_bench.trial_results(figures, 1.8)
+
+
+def test_pixel_offset_mean_and_spread():
+    points = [{"offset_ns": -0.1337}, {"offset_ns": -0.1309}]
+    assert model_bench.pixel_offset(points) == pytest.approx((-0.1323, 0.0028))
+    assert model_bench.pixel_offset(list(reversed(points))) == pytest.approx((-0.1323, 0.0028))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.pixel_offset([])
+
+
+def test_setup_makes_the_model_offset_the_pixel_offset():
+    setup = model_bench.setup_for_offset(-0.1323, 0.8629, 0.6991)
+    assert setup == pytest.approx(-0.2961)
+    assert 0.8629 + setup - 0.6991 == pytest.approx(-0.1323)
+
+
+def test_transistor_code_must_be_seven_bits():
+    assert model_bench.transistor_code({"calibrated_code": 27.0}) == 27
+    for code in (27.5, 128.0, -1.0):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.transistor_code({"calibrated_code": code})
+
+
+# ------------------------------------------------------------------------------
 # Deck handling and figures
 # ------------------------------------------------------------------------------
 def test_inline_leaves_out_supplied_cells():
@@ -129,3 +246,11 @@ def test_points_parse_and_garbled_output_fails():
     assert model_records.points("point code=3 holdoff_ns=2.5\n") == [{"code": 3.0, "holdoff_ns": 2.5}]
     with pytest.raises(model_records.RecordError):
         model_records.points("no points here\n")
+
+
+def test_record_table_keeps_every_corner_column(tmp_path):
+    rows = [{"corner": "tt", "failure": "no parameter file"}, {"corner": "ss_hot", "model_code": 1}]
+    path = tmp_path / "fits.csv"
+    model_records.write_csv(path, rows, "generated")
+    assert path.read_text().splitlines() == ["# generated", "corner,failure,model_code",
+                                             "tt,no parameter file,", "ss_hot,,1"]

@@ -19,7 +19,18 @@ MODEL_SOURCES = ["rtl/duiq_cal.sv", "model/duiq_frontend_model.sv", "model/duiq_
 BENCH_TOP = "model/tb_model_bench.sv"
 FIT_CODE = 32
 LINE_CODES = (1, 2, 4, 8, 16, 32, 64, 127)
+CODE_MAX = 127
 RUN_TIMEOUT_S = 3600
+JOBS = 3
+
+# Offset trials on the pixel, periods in ns. A sample edge must follow the fall
+# of the launch edge, and early must have settled when it is read 8 ns after
+# the launch edge, which bounds the period.
+TRIALS = 8
+COARSE_PERIODS_NS = tuple(3.7 + 0.6 * index / (TRIALS - 1) for index in range(TRIALS))
+PERIOD_RANGE_NS = (3.0, 5.0)
+EARLY_HIGH = 0.7
+EARLY_LOW = 0.3
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
@@ -65,7 +76,7 @@ def inline(path, cells):
     return lines
 
 
-def write_deck(source, folder, corner, cells, params=None):
+def write_deck(source, folder, corner, cells, params=None, name=None):
     """One runnable deck in folder: signoff's header and cells, the kit's cells, the bench."""
     body = inline(ROOT / source, cells)
     overrides = dict(params or {})
@@ -79,7 +90,7 @@ def write_deck(source, folder, corner, cells, params=None):
         ".param " + " ".join(f"{name}={value}" for name, value in overrides.items()),
         ".end",
     ]
-    path = Path(folder) / (Path(source).stem + ".sp")
+    path = Path(folder) / ((name or Path(source).stem) + ".sp")
     path.write_text("\n".join(deck) + "\n")
     return path
 
@@ -214,6 +225,90 @@ def fit_reset(pixel, rest_v, vdd_v):
 
 
 # ==============================================================================
+# Calibration offset on the pixel
+# ==============================================================================
+
+def offset_codes(code):
+    """The transistors' calibrated code and the next one up, one on each side of the boundary."""
+    if code != int(code) or not 0 <= code <= CODE_MAX:
+        raise BenchError(f"calibrated code {code:g} is not a 7-bit code")
+    low = min(int(code), CODE_MAX - 1)
+    return low, low + 1
+
+
+def period_parameters(periods):
+    """The deck's period parameters. A period outside the deck's cycle raises."""
+    if len(periods) != TRIALS:
+        raise BenchError(f"{len(periods)} periods for {TRIALS} trials")
+    low, high = PERIOD_RANGE_NS
+    wrong = [period for period in periods if not low <= period <= high]
+    if wrong:
+        raise BenchError(f"period {wrong[0]:.4f} ns outside {low} to {high} ns")
+    return {f"period{index}": f"{period:.6f}n" for index, period in enumerate(periods)}
+
+
+def trial_results(figures, vdd_logic):
+    """Period and early decision of every trial of one offset run."""
+    trials = []
+    for index in range(TRIALS):
+        period, level = figures.get(f"period_ns_{index}"), figures.get(f"early_v_{index}")
+        if period is None or level is None or not (math.isfinite(period) and math.isfinite(level)):
+            raise BenchError(f"offset run: no figures for trial {index}")
+        if EARLY_LOW * vdd_logic < level < EARLY_HIGH * vdd_logic:
+            raise BenchError(f"offset run: early unresolved at {level:.3f} V after {period:.4f} ns")
+        trials.append((period, level >= EARLY_HIGH * vdd_logic))
+    return trials
+
+
+def flip_bracket(trials):
+    """Longest period read late and shortest read early. early must turn high exactly once."""
+    ordered = sorted(trials)
+    early = [flag for _, flag in ordered]
+    if all(early) or not any(early):
+        raise BenchError(f"early reads {'high' if early[0] else 'low'} at every period from "
+                         f"{ordered[0][0]:.4f} to {ordered[-1][0]:.4f} ns")
+    first = early.index(True)
+    if not all(early[first:]):
+        raise BenchError("early turns high, then low again as the period grows")
+    return ordered[first - 1][0], ordered[first][0]
+
+
+def fine_periods(low, high):
+    return tuple(low + (high - low) * (index + 1) / (TRIALS + 1) for index in range(TRIALS))
+
+
+def offset_at_code(runner, code):
+    """Photon-mode hold-off, flip period and offset at one code, from a coarse and a fine run."""
+    coarse = runner(code, COARSE_PERIODS_NS, "coarse")
+    trials = coarse["trials"]
+    trials = trials + runner(code, fine_periods(*flip_bracket(trials)), "fine")["trials"]
+    low, high = flip_bracket(trials)
+    flip = 0.5 * (low + high)
+    return {"code": code, "holdoff_ns": coarse["holdoff_ns"], "flip_ns": flip, "step_ns": high - low,
+            "offset_ns": flip - coarse["holdoff_ns"]}
+
+
+def pixel_offset(points):
+    """Mean offset of the codes, and its spread between them."""
+    if not points:
+        raise BenchError("no offset points")
+    offsets = [point["offset_ns"] for point in points]
+    return sum(offsets) / len(offsets), max(offsets) - min(offsets)
+
+
+def setup_for_offset(offset_ns, clock_to_launch_ns, schmitt_ns):
+    """SETUP_NS that makes CLOCK_TO_LAUNCH_NS + SETUP_NS - SCHMITT_NS equal the pixel's offset."""
+    return offset_ns - clock_to_launch_ns + schmitt_ns
+
+
+def transistor_code(figures):
+    code = figures["calibrated_code"]
+    if code != int(code) or not 0 <= code <= CODE_MAX:
+        raise BenchError(f"the transistors calibrated to {code:g}, not a 7-bit code")
+    return int(code)
+
+
+# ==============================================================================
 # Parameters
 # ==============================================================================
 
@@ -230,8 +325,8 @@ def line_delay(coefficients, code):
     return sum(value * code ** (power + 1) for power, value in enumerate(coefficients))
 
 
-def model_parameters(pixel, blocks, calfront, code, corner):
-    """The model's named parameters from the three block runs."""
+def model_parameters(pixel, blocks, calfront, offset_ns, code, corner):
+    """The model's named parameters from the block runs and the pixel's offset."""
     rest = pixel["resting"]
     vdd = pixel["vdd_final"]
     quench = fit_quench(pixel, pixel["sense_trip_v"], pixel["schmitt_upper_v"], rest, vdd)
@@ -266,7 +361,7 @@ def model_parameters(pixel, blocks, calfront, code, corner):
         "SHIFT_UP_NS": blocks["shift_up_ns"],
         "SHIFT_DOWN_NS": blocks["shift_down_ns"],
         "CLOCK_TO_LAUNCH_NS": calfront["t_cq_ns"],
-        "SETUP_NS": calfront["t_setup_ns"],
+        "SETUP_NS": setup_for_offset(offset_ns, calfront["t_cq_ns"], calfront["t_schmitt_ns"]),
         "SCHMITT_NS": calfront["t_schmitt_ns"],
         "DRIFT_PER_C": 0.0,
         "DRIFT_PER_C2": 0.0,
@@ -280,6 +375,9 @@ def parameter_file(parameters, corner):
     lines = [
         f"// Generated by tools/model_bench.py from block simulations at {corner.name}",
         f"// ({corner.temp} C, vdd {corner.vdd} V, vdd_logic {corner.vdd_logic} V). Do not edit.",
+        "// CLOCK_TO_LAUNCH_NS and SCHMITT_NS come from the calfront bench, and SETUP_NS is set",
+        "// so that CLOCK_TO_LAUNCH_NS + SETUP_NS - SCHMITT_NS is the calibration offset measured",
+        "// on the pixel (bench/pixel_offset.spice).",
     ]
     lines += [f"parameter real {name:<{width}} = {value:.6g};" for name, value in parameters.items()]
     return "\n".join(lines) + "\n"
@@ -338,40 +436,87 @@ def corner_from_environment():
     return Corner(*(os.environ[name] for name in names[:-1]), str(cells))
 
 
+def offset_runner(folder, corner, cells, schmitt_upper):
+    """Runs the offset deck at one code and eight periods, and returns its trials and hold-off."""
+    needed = ["code_read", "holdoff_ns"] + [f"{name}_{index}" for name in ("period_ns", "early_v")
+                                            for index in range(TRIALS)]
+
+    def run(code, periods, stage):
+        parameters = {"code": code, "schmitt_upper": schmitt_upper, **period_parameters(periods)}
+        deck = write_deck("bench/pixel_offset.spice", folder, corner, cells, parameters,
+                          f"pixel_offset_{code}_{stage}")
+        figures = run_deck(deck, needed)
+        if figures["code_read"] != code:
+            raise BenchError(f"{deck.name}: the pixel read code {figures['code_read']:g}, not {code}")
+        return {"trials": trial_results(figures, float(corner.vdd_logic)), "holdoff_ns": figures["holdoff_ns"]}
+
+    return run
+
+
+def check_at_code(folder, corner, cells, code, schmitt_upper):
+    """Transistor pixel's dead time and hold-off at one static code."""
+    deck = write_deck("bench/model_check.spice", folder, corner, cells, {"code": code, "schmitt_upper": schmitt_upper},
+                      f"model_check_{code}")
+    return run_deck(deck, ["dead_time_ns", "holdoff_ns"])
+
+
 def main():
     corner = corner_from_environment()
     folder = Path(corner.folder)
     cells = netlist_cells(corner.netlist)
 
-    # Block runs
+    # Block runs and the transistors' calibration
     pixel_needed = ["vdd_final", "resting", "sense_trip_v", "schmitt_upper_v", "schmitt_lower_v", "anode_high_ns",
                     "anode_mid_ns", "crossing_ns", "count_on_ns", "holdoff_ns", "reset_ns", "pulse_ns",
                     "schmitt_rise_ns", "count_off_ns", "dead_time_ns", "anode_release"]
     blocks_needed = ["line0_ns"] + [f"line{code}_ns" for code in LINE_CODES] + ["shift_up_ns", "shift_down_ns"]
-    calfront_needed = ["t_cq_ns", "t_setup_ns", "t_schmitt_ns", "offset_ns"]
-    runs = [
-        (write_deck("bench/model_pixel.spice", folder, corner, cells, {"code": FIT_CODE}), pixel_needed),
-        (write_deck("bench/model_blocks.spice", folder, corner, cells), blocks_needed),
-        (write_deck("bench/calfront.spice", folder, corner, cells), calfront_needed),
-    ]
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        pixel, blocks, calfront = pool.map(lambda run: run_deck(*run), runs)
+    calfront_needed = ["t_cq_ns", "t_schmitt_ns", "schmitt_threshold_v"]
+    calibration_needed = ["calibrated_code", "calibration_ns", "saturated_flag"]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        calibration_job = pool.submit(run_deck, write_deck("bench/calibrated_code.spice", folder, corner, cells),
+                                      calibration_needed)
+        pixel_job = pool.submit(run_deck, write_deck("bench/model_pixel.spice", folder, corner, cells,
+                                                     {"code": FIT_CODE}), pixel_needed)
+        calfront_job = pool.submit(run_deck, write_deck("bench/calfront.spice", folder, corner, cells,
+                                                        {"setup_search": 0}), calfront_needed)
+        blocks_job = pool.submit(run_deck, write_deck("bench/model_blocks.spice", folder, corner, cells),
+                                 blocks_needed)
 
-    # Fit and model
-    parameters = model_parameters(pixel, blocks, calfront, FIT_CODE, corner)
-    (folder / "duiq_model_params.svh").write_text(parameter_file(parameters, corner))
-    model = run_model(folder)
-    code = int(model["model_code"])
+        # Offset on the pixel, on each side of the transistors' boundary, beside the
+        # pixel fit. The transistors' dead time at their own code is run at once,
+        # because the fitted model nearly always calibrates to that code.
+        transistors_code = transistor_code(calibration_job.result())
+        calfront = calfront_job.result()
+        threshold = calfront["schmitt_threshold_v"]
+        runner = offset_runner(folder, corner, cells, threshold)
+        offset_jobs = [pool.submit(offset_at_code, runner, code) for code in offset_codes(transistors_code)]
+        checks = {transistors_code: pool.submit(check_at_code, folder, corner, cells, transistors_code, threshold)}
+        pixel, blocks = pixel_job.result(), blocks_job.result()
+        points = [job.result() for job in offset_jobs]
+        offset, spread = pixel_offset(points)
 
-    # Transistors at the model's code
-    check = run_deck(write_deck("bench/model_check.spice", folder, corner, cells,
-                                {"code": code, "schmitt_upper": pixel["schmitt_upper_v"]}),
-                     ["dead_time_ns", "holdoff_ns"])
+        # Fit and model
+        parameters = model_parameters(pixel, blocks, calfront, offset, FIT_CODE, corner)
+        (folder / "duiq_model_params.svh").write_text(parameter_file(parameters, corner))
+        model = run_model(folder)
+        code = int(model["model_code"])
+
+        # Transistors at the model's code
+        if code not in checks:
+            checks[code] = pool.submit(check_at_code, folder, corner, cells, code, threshold)
+        check = checks[code].result()
     transistors = check["dead_time_ns"]
     error_pct = abs(model["model_dead_time_ns"] - transistors) / transistors * 100.0
 
     _, line_error = fit_line(blocks)
-    print(f"calibrated_code = {code}")
+    for point in points:
+        print(f"offset at code {point['code']}: photon-mode hold-off {point['holdoff_ns']:.4f} ns, early from "
+              f"{point['flip_ns']:.4f} ns (step {point['step_ns']:.4f} ns), offset {point['offset_ns']:.4f} ns")
+    print(f"model_code = {code}")
+    print(f"transistor_code = {transistors_code}")
+    print(f"code_difference = {abs(code - transistors_code)}")
+    print(f"pixel_offset_ns = {offset:.4f}")
+    print(f"pixel_offset_spread_ns = {spread:.4f}")
     print(f"model_dead_time_ns = {model['model_dead_time_ns']:.4f}")
     print(f"transistor_dead_time_ns = {transistors:.4f}")
     print(f"model_quench_ns = {model['model_quench_ns']:.4f}")

@@ -276,7 +276,8 @@ def read_parameters(path):
 def write_csv(path, rows, comment):
     with path.open("w", newline="") as handle:
         handle.write(f"# {comment}\n")
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        fields = list(dict.fromkeys(name for row in rows for name in row))
+        writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
         for row in rows:
             writer.writerow({key: (f"{value:.5g}" if isinstance(value, float) else value) for key, value in row.items()})
