@@ -210,3 +210,186 @@ or list item) that covers it.
      - The power bench prints idle_ua and energy_pj; 199.2 uW at tt with the
        extracted core, against the 180 uW aim
      - power bench, row power; power_aim on signoff/pending
+
+4. Findings on the drawn core, the model and the logic
+------------------------------------------------------
+
+The landed design was reviewed again by reading the netlists, the layout
+script and its GDS, the RTL, the model, the benches and the flow script, with
+the logic bench and a few Icarus cases run. The following table gives each
+finding. Rows that stay open name their item on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - start raised again during a search is lost, because the start edge is
+       acted on only in IDLE
+     - high
+     - A request seen during a search is kept as pending and served at the
+       next trial boundary (the capture edge of a trial, the last one
+       included), where the search starts again from bit 6
+     - logic bench, row logic_bench (restart cases at every trial phase)
+   * - 2
+     - Moving every register of duiq_cal to one edge races the front end's
+       launch flop (rising) or leaves the sample flop a few tenths of a ns
+       (falling)
+     - high
+     - Every register but launch_en is on the rising edge, and launch_en
+       is set on the falling edge from the state, so the launch flop never
+       samples it as it changes and a trial keeps three cycles. early goes
+       into the trim register a full cycle after the sample edge (section 6)
+     - flow bench, rows flow_setup_slack and flow_hold_slack; logic bench
+   * - 3
+     - After rst_n during a trial the model keeps rst high and launch low, so
+       a later photon is not counted
+     - medium
+     - cal33 falling forces the model's launch high and early low and ends a
+       reset under way, as cal_b does in duiq_calfront and duiq_core
+     - logic bench, case rst_n during a trial then a photon
+   * - 4
+     - The model calibrates to code 25 at tt where the transistors give 27,
+       because its offset comes from a replica rst net
+     - medium
+     - The offset is measured on the pixel in calibration mode, with its own
+       rst net, on each side of the transistors' calibrated code, and the
+       model is fitted to it. At tt it is -0.132 ns, and both codes are 27
+     - model bench, row model_code
+   * - 5
+     - Checks that cannot fail: the flow's search result is not compared, the
+       SPEF is read before the SDC, the idle power is leakage by construction,
+       the logic bench counts its own launches and reads old trials, the reset
+       test passes without a search
+     - medium
+     - The flow compares the routed netlist's code with the RTL's, reads the
+       SPEF after the SDC, with the worst RC at the slow view and the best at
+       the fast one, and names its idle figure leakage. The logic bench
+       counts launches at the front end, reads the answering search's trials
+       and takes the expected code from the placed hold-off. The reset test
+       requires done, seven launches and a code
+     - flow, logic and reset benches; planted fault cal_saturated_reset
+   * - 6
+     - No guard ring between M_Q and M_R, which face each other as a
+       parasitic thyristor driven from the anode
+     - high
+     - Open: a closed n-tap ring inside M_Q's well and a p-tap ring around M_R
+     - core_guard_rings on signoff/pending
+   * - 7
+     - The anode current leaves M_Q and M_R through one via each
+     - high
+     - Open: every drain contact kept, via arrays and wider straps sized from
+       the average and RMS current
+     - core_anode_current on signoff/pending
+   * - 8
+     - M_Q's and M_R's gates are fed through about 550 and 430 ohm of local
+       interconnect, which a capacitance-only extraction does not show
+     - medium
+     - Open: a metal strap at every gate finger
+     - core_gate_straps on signoff/pending
+   * - 9
+     - The layout script places and routes by search, and the reset's end
+       relies on its wiring
+     - high
+     - Open: tracks and risers from explicit tables; the end of the reset set
+       by a device of the schematic
+     - core_layout_tables and schematic_reset_end on signoff/pending
+   * - 10
+     - Quench and power have no margin, and sizing alone is exhausted
+     - high
+     - Open: a structural change of the trip-to-gate path, with a quench
+       ledger and an energy table
+     - quench_budget and power_aim on signoff/pending
+   * - 11
+     - Calibration at ss_hot ends at code 1
+     - medium
+     - Open: a shorter fixed hold-off path
+     - holdoff_code0 and calibrated_code_range on signoff/pending
+   * - 12
+     - CI takes 39 minutes, 20 of them in the power bench
+     - medium
+     - The routed netlist's idle current comes from a 30 ns deck of its own,
+       run beside the pixel deck, and the power bench adds the two
+     - CI run time in the README, section 5
+
+5. Findings on the revised architecture
+---------------------------------------
+
+The architecture revised after section 4 was read once more against the
+netlists, the RTL and the pending list. The following table gives each
+finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - A reset ended on the anode's level makes the pulse at least 1.11 ns at
+       ss_hot and the back-to-back cycle longer than the 150 Mcps period
+     - high
+     - Open: the timed kill loop stays, lengthened by a device of the
+       schematic; the cycle is held at 6.45 ns at ss_hot
+     - schematic_reset_end and back_to_back_cycle on signoff/pending
+   * - 2
+     - A lower sense trip meets the resting anode's spread and relatches the
+       loop
+     - high
+     - The trip stays within about 0.03 V of its present level; quench time
+       must come from the trip-to-gate path and the anode's capacitance
+     - quench_budget on signoff/pending
+   * - 3
+     - The layout repairs and a higher Schmitt threshold add quench time that
+       nothing pays for
+     - high
+     - Open: a quench ledger at ss_hot, and a Schmitt margin of three sigma
+       of its mismatch
+     - quench_ledger and schmitt_margin on signoff/pending
+   * - 4
+     - A short start during a search is cleared from the synchroniser, and a
+       request left at the last trial finds the clock gate closed
+     - high
+     - The synchroniser is cleared by rst_n alone. duiq_cal's busy output (cal,
+       a pending request, or a start still in the synchroniser) enables the
+       clock gate with start, so the synchroniser drains before the clock
+       stops, and a request is served at every trial boundary, the last one
+       included
+     - logic bench, short-start cases at every phase and at the end of a
+       search
+   * - 5
+     - The native sense device conducts at the resting anode, 11.98 uA from
+       3.3 V at ff_hot
+     - medium
+     - Open: the sense stage off once the loop is armed, at most 2 uA idle at
+       every corner
+     - idle_current on signoff/pending
+
+6. Clock edges of duiq_cal
+--------------------------
+
+Every register of duiq_cal but launch_en is on the rising edge, and launch_en
+is on the falling edge. The front end launches and samples on rising edges,
+so launch_en is set half a period before the launch flop reads it and never
+changes on that edge, and a trial keeps three cycles. cal and trim change on
+a rising edge, but the launch and sample flops then read the level that cal33
+forces on them, and trim only sets the hold-off line's current, a full cycle
+before the next launch. early leaves the sample flop on a rising edge and is
+read by the trim register on the next one, through a single select between
+two results computed from registered values. A slow-resolving sample flop
+thus has most of a cycle to settle. The one half-cycle path left runs from
+the state to launch_en and holds one gate.
+
+The first fix kept the search registers on the falling edge, with the
+synchroniser and a capture flop on the rising edge and the capture flop only
+selecting between precomputed results. At the slow view the select alone
+missed its half period by 0.6 ns, and busy, decoded from falling-edge
+registers, missed the clock gate's setup by 2.7 ns.

@@ -289,10 +289,40 @@ section 8 with the core extracted from its drawn layout (capacitance only).
    code, fitted to nine codes with a residual of 3 ps or less.
 
 9.4 Setup slack of -1.15 ns in the flow of duiq_cal
-   duiq_cal's start synchroniser and capture flop run on the rising edge and
-   its output registers on the falling edge, so those paths get half a period
+   duiq_cal's start synchroniser and capture flop ran on the rising edge and
+   its output registers on the falling edge, so those paths got half a period
    (2 ns), of which clock-to-output and setup take about 1.3 ns at the slow
    view (ss, -40 C, 1.60 V). Floorplan, synthesis target, a one-level clock
-   tree and harder repair did not close it. Open: the registers must move to
-   one edge, which adds a cycle a bit and moves the end of calibration from
-   107 ns towards the 140 ns at which the benches place their photons.
+   tree and harder repair did not close it. A second attempt kept that
+   arrangement, copied the synchroniser into falling-edge flops and left the
+   capture flop only a select between precomputed results: the select still
+   missed by 0.70 ns, and the new busy output, decoded from falling-edge
+   registers, missed the clock gate's setup by 2.67 ns. Fixed: every register
+   but launch_en moved to the rising edge, with early read straight into the
+   trim register, launch_en set on the falling edge from the state, and busy
+   taken from a register. A trial keeps three cycles, and the flow's setup
+   slack is 0.059 ns at the slow view.
+
+9.5 A restart during a search was lost
+   duiq_cal looked for a start edge only in IDLE, and its synchroniser stayed
+   high until the search ended, so a start raised again during a search was
+   dropped and done rose on the old code (41 of 41 hold-off lines of the logic
+   bench). Fixed: a request seen during a search is kept and served at the
+   next trial boundary, the last one included, and the clock gate stays open
+   through busy until the synchroniser has drained.
+
+9.6 Model pixel deaf after rst_n during a trial
+   The model's launch flop and reset ignored cal33, so rst_n between rst
+   rising and the sample edge left rst high and launch low, and a photon
+   afterwards gave no count until the next search (three lines of the logic
+   bench). Fixed: cal33 falling forces the model's launch high and early low
+   and ends a reset under way, as cal_b does in the transistors.
+
+9.7 Model calibrated two codes below the transistors
+   The model's calibration offset came from the calfront bench, whose sample
+   flop reads a replica of the rst driver and load (-0.018 ns at tt). On the
+   pixel's own rst net the offset is about -0.13 ns, so the model stopped at
+   code 25 at tt where the transistors reached 27. Fixed: the model bench
+   measures the offset on the pixel in calibration mode, on each side of the
+   transistors' code, fits the model to it and holds the two codes within one
+   code of each other.

@@ -170,23 +170,59 @@ are installed.
 
 ## 4. Calibration
 
-duiq_cal drives the front end through cal, launch_en and the trim code, all
-changed on the falling clock edge. For each bit from the MSB down, the trial
-code is set with launch_en, the launch flop starts one event on the next rising
-edge, the sample flop reads rst on the rising edge after that, and a capture
-flop in duiq_cal reads early one cycle later. The bit is kept when rst was
-already high. Calibration ends with done within 24 cycles of the start edge,
-and saturated is set when the code ends at 0 or 127. The quantisation is one
-full step (at most 0.08 ns), because a second compare at the same period
-cannot tell the nearer of two codes.
+duiq_cal drives the front end through cal, launch_en and the trim code. For
+each bit from the MSB down, the trial code is set on a rising edge, launch_en
+rises on the falling edge after it, the launch flop starts one event on the
+next rising edge, and the sample flop reads rst on the rising edge after that.
+On the next rising edge duiq_cal reads early into the trim code, which also
+sets the trial of the next bit, so a trial takes three cycles. The bit is kept
+when rst was already high. saturated is set when the code ends at 0 or 127.
+The quantisation is one full step (at most 0.08 ns), because a second compare
+at the same period cannot tell the nearer of two codes. Only launch_en leaves
+a falling-edge register, so the launch flop never samples it as it changes
+(design review, section 6).
 
-start is asynchronous and must stay high until cal rises (three cycles). It can
-be asserted again at any time to recalibrate, for example after a change of
-temperature or supply. duiq_cal's own clock passes through a kit clock gate
-enabled by start or cal, so the logic is idle between searches. The front
-end's clk takes that gated clock, so that between searches only the logic's
-gate sees the free-running clock; in the power bench at tt, with the core
-extracted, this took 3.1 uW off the 1.8 V supply.
+start is asynchronous. It must be held high for at least two clock periods,
+and low for at least two periods before it is raised again. It passes a
+two-flop synchroniser and an edge detector on the rising edge, so from idle
+cal rises within 3 periods and done within 24 periods of the start edge.
+start can be asserted again at any time to recalibrate, for example after a
+change of temperature or supply. A start during a search is kept as a pending
+request and served at the next trial boundary (the rising edge on which a
+trial's early is read, the last one included), where the search starts again
+from bit 6. Anywhere else a new launch_en would find the front end's launch
+flop still low and change the trim under a running ramp. done therefore
+follows the last start edge within 26 periods (104 ns).
+
+duiq_cal's clock passes through a kit clock gate enabled by start or busy.
+busy is high while cal is high, while a request is pending and while a start
+is still in the synchroniser, and one cycle after each of these, so the
+synchroniser always drains before the clock stops, and the logic is idle
+between searches. The clock stops within four periods of start falling once
+done is high. The front end's clk takes that gated clock, so that between
+searches only the logic's gate sees the free-running clock; in the power bench
+at tt, with the core extracted, this took 3.1 uW off the 1.8 V supply.
+
+The following table gives the cases that the logic bench (tools/logic_bench.py,
+model/tb_logic.sv) holds on each of its 41 hold-off lines, with the expected
+outcome of each.
+
+| case | expected outcome |
+|---|---|
+| start while the clock is high | the gate passes whole 2 ns phases only, cal within 3 periods, the expected code |
+| photon before cal rises, during a search, in the last trial | counted once if its count began before cal rose, else not counted; code unchanged |
+| start again during a search, at every trial phase and at the last trial boundary | cal stays high, done rises once, seven new trials and the expected code |
+| start of exactly two periods during a search | served at the next trial boundary |
+| start edge still in the synchroniser when the last trial ends | done high on the old code for at most three periods, then a new search from idle |
+| start held high across the end of a search | no second search; the clock stops within four periods of start falling |
+| clock stopped while idle, after a sample edge or a trial boundary, between trials | result unchanged |
+| clock stopped between launch and sample | that trial's compared period is longer, so its bit is kept; seven trials and the code that follows; the next search gives the expected code |
+| rst_n during a trial | every output low at once, the front end's launch flop high and early low, a reset under way ended; a photon afterwards is counted once at code 0; the next search gives the expected code |
+
+The expected code of each line comes from the hold-off against code as the
+bench places it and the calibration offset, not from the model's own decision.
+The worst start edge to done measured by the bench is 23.98 periods from idle
+and 25.89 periods from a start during a search.
 
 ## 5. CPU time
 
