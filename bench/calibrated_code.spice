@@ -14,7 +14,7 @@ set num_threads=1
 save v(vdd) v(vdd_logic) v(done) v(saturated)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 + v(reference_vdd) v(reference_slow) v(reference_fast) v(reference_sch_slow) v(reference_sch_fast)
-tran 10p 146n 0 25p
+tran 10p 146n
 source $ROOT/bench/schmitt_reference.control
 source $ROOT/bench/calibration_result.control
 print calibrated_code calibration_ns saturated_flag schmitt_upper_v

@@ -326,3 +326,11 @@ section 8 with the core extracted from its drawn layout (capacitance only).
    measures the offset on the pixel in calibration mode, on each side of the
    transistors' code, fits the model to it and holds the two codes within one
    code of each other.
+
+9.8 Transistor calibration deck stopped at ss_cold
+   bench/calibrated_code.spice ran with a 25 ps step limit. At ss_cold a step
+   rejected after the co-simulated logic had advanced left Icarus 1.5 ps ahead
+   of ngspice, which the Icarus shim reports as a time reversal, so the model
+   bench failed there in make model-records. Fixed: the deck runs without the
+   step limit, as the function bench does, and calibrates to code 10 at
+   ss_cold, the function bench's code.
