@@ -55,19 +55,20 @@ vss             supply              ground
 
 The following table lists the pins of duiq_cal (rtl/duiq_cal.sv).
 
-=========  =========  ==============================================================
+=========  =========  ================================================================
 pin        direction  function
-=========  =========  ==============================================================
-clk        in         250 MHz clock after the kit clock gate, enabled by start or cal
+=========  =========  ================================================================
+clk        in         250 MHz clock after the kit clock gate, enabled by start or busy
 rst_n      in         asynchronous reset, active low
-start      in         asynchronous request of a calibration, held high until cal rises
+start      in         asynchronous request of a calibration, at least two periods high
 early      in         from the front end
 cal        out        high during the search
-launch_en  out        launch request of one trial
+launch_en  out        launch request of one trial, from a falling-edge register
 trim[6:0]  out        trim code
 done       out        set when the search has ended
 saturated  out        set when the code ends at 0 or 127
-=========  =========  ==============================================================
+busy       out        enable of the clock gate, with start
+=========  =========  ================================================================
 
 3. Operating conditions
 -----------------------
@@ -97,7 +98,7 @@ The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold and ss_hot (2.97 V, 1.62 V,
 
 The following table gives every row of the specification with its limit and its
 figure at each corner, from ``signoff run signoff/duiq.toml`` in the .ci/run of
-commit c618af8 on a clean clone. The front end figures are taken with duiq_core
+commit 83002af on a clean clone. The front end figures are taken with duiq_core
 extracted from its layout (marked extracted), the model row from the model
 bench, the logic rows from Icarus and the flow rows from the routed netlist.
 
@@ -110,31 +111,30 @@ reset time (ns)             at most 1.0    0.350    0.358    0.454    0.286    0
 hold-off (ns)               3.6 to 4.4     4.103    4.002    4.070    4.098    4.163    extracted
 count rate (Mcps)           at least 150   223.8    198.5    169.1    282.2    244.6    extracted
 count rate, stretch (Mcps)  at least 200   223.8    198.5    169.1    282.2    244.6    extracted
-power (uW)                  at most 200    199.17                                       extracted
+power (uW)                  at most 200    199.26                                       extracted
 function, typical (errors)  0              0                                            extracted
 function, corners (errors)  0              0        0        0        0        0        extracted
-model agreement (%)         at most 5      0.127                                        model
-logic bench (failures)      0              47                                           model
+model agreement (%)         at most 5      0.125                                        model
+logic bench (failures)      0              0                                            model
 logic reset (unknowns)      0              0                                            Icarus
-flow setup slack (ns)       at least 0     -1.153                                       routed
-flow hold slack (ns)        at least 0     0.123                                        routed
+flow setup slack (ns)       at least 0     0.059                                        routed
+flow hold slack (ns)        at least 0     0.186                                        routed
 route violations            0              0                                            routed
 ==========================  =============  =======  =======  =======  =======  =======  =========
 
 The stretch count rate is missed at ss_hot (169.1 Mcps against 200), and gates
-nothing. The logic bench and the flow setup slack are missed and stand in
-signoff/pending (section 8). The following table gives the hold-off after
+nothing. Every other row is met. The following table gives the hold-off after
 calibration over ten fixed-seed mismatch samples at each corner, from the same
 run (limit 3.6 to 4.4 ns).
 
 =========  ===========  ============
 corner     lowest (ns)  highest (ns)
 =========  ===========  ============
-tt         4.086        4.136
-ss_cold    3.987        4.074
-ss_hot     4.058        4.138
-ff_cold    4.088        4.115
-ff_hot     4.137        4.169
+tt         4.088        4.131
+ss_cold    3.990        4.087
+ss_hot     4.053        4.132
+ff_cold    4.089        4.120
+ff_hot     4.133        4.166
 =========  ===========  ============
 
 The following table gives the budgets of the blocks from the same run.
@@ -143,41 +143,52 @@ The following table gives the budgets of the blocks from the same run.
 row                         limit          tt       ss_cold  ss_hot   ff_cold  ff_hot
 ==========================  =============  =======  =======  =======  =======  =======
 resting anode (V)           at most 0.1    0.005    0.020    0.010    0.004    0.016
-calibration offset (ns)     -0.05 to 0.05  -0.018   +0.036   -0.008   -0.017   -0.042
+calfront offset (ns)        -0.05 to 0.05  -0.018   +0.036   -0.008   -0.017   -0.042
 hold-off at code 0 (ns)     at most 2.5                      3.999
 hold-off at code 127 (ns)   at least 4.25                             5.384
 trim read-back (bits)       0              0        0        0        0        0
 phase errors                0              0        0        0        0        0
 reset pulse (ns)            at most 0.7    0.480    0.538    0.654    0.370    0.451
 reset margin (ns)           at least 0.05  0.130    0.180    0.200    0.084    0.092
+model code (codes)          at most 1      0
 ==========================  =============  =======  =======  =======  =======  =======
 
 The hold-off at code 0 misses its budget at ss_hot, so the shortest code cannot
 reach the stretch dead time there. The item stands in signoff/pending with its
-analysis in doc/failures.rst.
+analysis in doc/failures.rst. The calfront offset is taken on the calfront
+bench, whose sample flop reads a replica of the rst driver and load; the
+offset on the pixel's own rst net, which sets where calibration lands, is
+-0.132 ns at tt (model bench, section 7). The model code row is the difference
+between the model's calibrated code and the transistor pixel's.
 
 .. image:: function_tt.png
 
-The plot above shows the anode, rst and count at tt from power-up through
-calibration and eight photons at 150 Mcps (function bench).
+The plot above shows the anode, rst and count at tt for eight photons at
+150 Mcps after calibration, from 140 to 212 ns (function bench of the run
+above, core extracted).
 
 5. Calibration
 --------------
 
-duiq_cal changes cal, launch_en and the trim code on the falling clock edge.
-For each bit from the MSB down, the trial code is set with launch_en, the
-launch flop starts one event on the next rising edge, the sample flop reads rst
-on the rising edge after that, and a capture flop in duiq_cal reads early one
-cycle later. The bit is kept when rst was already high, so the search ends on
-the longest code that is still shorter than one period, and the quantisation is
-one full step below the target. done is set within 24 cycles of the start edge.
-start is asynchronous and must stay high until cal rises (three cycles).
+duiq_cal changes cal and the trim code on the rising clock edge, and launch_en
+on the falling edge. For each bit from the MSB down, the trial code is set, the
+launch flop starts one event on the next rising edge after launch_en, the
+sample flop reads rst on the rising edge after that, and duiq_cal reads early
+into the trim code one cycle later. The bit is kept when rst was already high,
+so the search ends on the longest code whose hold-off is shorter than the
+period less the calibration offset. With the offset measured on the pixel at
+tt (-0.132 ns, section 7), the calibrated hold-off at tt lies within one step
+below 4.132 ns, so above the 4.0 ns target. start is asynchronous
+and must stay high for two periods. done is set within 24 periods of a start
+edge from idle, and within 26 periods of the last start edge when start is
+asserted again during a search, which restarts the search at the next trial
+boundary. README section 4 gives the start rules and the cases that the logic
+bench holds.
 
 .. image:: holdoff_calibrated.png
 
 The plot above gives the hold-off after calibration at each corner, nominal and
-over ten fixed-seed mismatch samples (the run of commit 3d3be2f, whose
-transistor figures equal those of c618af8).
+over ten fixed-seed mismatch samples (the .ci/run of commit 83002af).
 
 Calibration corrects the process and the temperature and supply at which it
 ran. At a fixed code the hold-off moves with both, because the starving
@@ -202,24 +213,26 @@ and a new calibration is needed before either limit is reached.
 --------
 
 The power row is taken at tt with photons at 10 Mcps over whole periods, the
-bench clock running at the pixel input and calibration idle. The following
-table gives its parts from the power bench of the run of section 4.
+bench clock running at the pixel input and calibration idle. The power bench
+runs two decks and adds their figures: the pixel with the core extracted and
+duiq_cal co-simulated (bench/power.spice), and the routed netlist of duiq_cal at
+transistor level, reset and then idle with its clock gated by the kit's clock
+gate (bench/cal_idle.spice). The following table gives its parts from the power
+bench of the run of section 4.
 
-=======================================  ==========
-part                                     value
-=======================================  ==========
-total from 3.3 V and 1.8 V (uW)          199.17
-from 3.3 V (uW)                          195.59
-from 1.8 V (uW)                          3.57
-idle logic and clock gate, 1.8 V (uW)    3.12
-idle current from 3.3 V (uA)             0.96
-energy a count (pJ)                      19.3
-=======================================  ==========
+==========================================  ==========
+part                                        value
+==========================================  ==========
+total from 3.3 V and 1.8 V (uW)             199.26
+from 3.3 V (uW)                             195.60
+from 1.8 V (uW)                             3.66
+idle, 1.8 V (uW)                            3.21
+routed duiq_cal idle, part of 1.8 V (uW)    0.097
+idle current from 3.3 V (uA)                0.96
+energy a count (pJ)                         19.3
+==========================================  ==========
 
-The anode recharge through M_Q costs about half of the energy a count. The
-routed netlist of duiq_cal runs at transistor level beside the co-simulated
-logic, reset and then idle with its clock gated, so its own current is part of
-the total (199.168 uW, against 199.160 uW without it in the run of f116525).
+The anode recharge through M_Q costs about half of the energy a count.
 
 7. Behavioural model
 --------------------
@@ -243,7 +256,8 @@ PATH_CODE0_NS, LINE_NS_PER_CODE[2,3]        pixel hold-off at code 32, and the l
 RESET_V_PER_NS, RESET_TAU_NS, PULSE_NS      reset time, anode at the end of the pulse, pulse width
 COUNT_ON_NS, COUNT_OFF_NS, SCHMITT_RISE_NS  count and sch edges of the pixel
 SHIFT_UP_NS, SHIFT_DOWN_NS                  duiq_lsup and duiq_lsdown, loaded as in the front end
-CLOCK_TO_LAUNCH_NS, SETUP_NS, SCHMITT_NS    calfront bench (the calibration offset is their sum)
+CLOCK_TO_LAUNCH_NS, SCHMITT_NS              calfront bench (clock to launch, Schmitt delay)
+SETUP_NS                                    calibration offset on the pixel (bench/pixel_offset.spice)
 DRIFT_PER_C[2], DRIFT_PER_V[2]              line at five temperature and supply points (records only)
 ==========================================  =========================================================
 
@@ -251,20 +265,23 @@ The model bench (``signoff sim signoff/duiq.toml model --corner tt``,
 tools/model_bench.py) runs the block decks through signoff's header and
 netlist, with the core extracted, fits the parameters, lets duiq_cal calibrate
 the model against the 250 MHz clock in Icarus, and then simulates the
-transistor pixel at the code that the model chose. The following table gives
-the model bench at each corner (``make model-records``,
-doc/records/model_fits.csv). Only the tt figure is a row of the specification.
+transistor pixel at the code that the model chose. It also runs the transistor
+pixel through its own calibration (bench/calibrated_code.spice). The following
+table gives the model bench at each corner (``make model-records`` from commit
+be8c858, doc/records/model_fits.csv). Only the tt figures are rows of the
+specification and of the project (model_agreement and model_code).
 
-=======  ====  =============  ==============  ===============  ================
-corner   code  model          transistor      model dead       transistor dead
-               hold-off (ns)  hold-off (ns)   time (ns)        time (ns)
-=======  ====  =============  ==============  ===============  ================
-tt       25    4.010          4.018           5.664            5.671
-ss_cold  9     3.934          3.937           5.730            5.732
-ss_hot   0     3.998          3.999           5.934            5.935
-ff_cold  72    3.996          4.000           5.436            5.442
-ff_hot   45    4.014          4.022           5.490            5.501
-=======  ====  =============  ==============  ===============  ================
+=======  =====  ==========  =============  ==============  =========  ==========  ===========
+corner   model  transistor  pixel offset   model           model      transistor  dead time
+         code   code        (ns)           hold-off (ns)   dead time  dead time   error (%)
+                                                           (ns)       (ns)
+=======  =====  ==========  =============  ==============  =========  ==========  ===========
+tt       27     27          -0.132         4.102           5.756      5.763       0.125
+ss_cold  10     10          -0.076         4.006           5.802      5.805       0.051
+ss_hot   1      1           -0.159         4.082           6.018      6.019       0.012
+ff_cold  76     76          -0.115         4.094           5.534      5.545       0.193
+ff_hot   50     50          -0.176         4.160           5.636      5.650       0.238
+=======  =====  ==========  =============  ==============  =========  ==========  ===========
 
 The model's hold-off at code 0 at ss_hot (3.998 ns) and at code 127 at ff_cold
 (5.374 ns) can be set beside the range bench's 3.999 and 5.384 ns on
@@ -273,10 +290,17 @@ transistors, which the fit does not read. A net slip in the hold-off line
 a planted fault of signoff/duiq.toml. On a patched copy the model's dead time
 error at tt was 41.3 %, so model_agreement fails.
 
-The model's calibration decision uses the calibration offset of the calfront
-bench. At tt it picks code 25 where the transistor pixel calibrates to 27 in
-the function bench, so the model's calibrated hold-off is about 0.1 ns shorter
-than the transistors' at the same corner. The dead time at a given code agrees.
+The model's calibration decision uses the offset measured on the pixel
+(bench/pixel_offset.spice): at a fixed code on each side of the transistors'
+calibrated code, the pixel first gives its photon-mode hold-off, then runs
+calibration trials with its own rst net and sample flop at clock periods swept
+from 3.7 to 4.3 ns and again inside the step where early turns high. The
+offset is the period at which early turns high less the photon-mode hold-off,
+and the model bench sets SETUP_NS so that
+CLOCK_TO_LAUNCH_NS + SETUP_NS - SCHMITT_NS equals that offset. The table above
+gives the model's code and the code that the transistor pixel (bench
+calibrated_code.spice) calibrates to at each corner; the row model_code of
+signoff/duiq.toml holds the two within one code of each other at tt.
 
 .. image:: holdoff_code.png
 
@@ -290,8 +314,8 @@ The plot above gives the model's count rate against the incident photon rate
 under Poisson light (2000 photons a point, seed 1) at tt and ss_hot after
 calibration, with the non-paralysable curve for the model's dead time beside
 it (doc/records/model_count_rate.csv). At 150 Mcps of Poisson light the model
-counts 82.3 Mcps at tt and 80.7 Mcps at ss_hot, and at 500 Mcps 133.3 and
-130.1 Mcps, 2 to 3 % above the non-paralysable curve. A photon that lands while
+counts 81.7 Mcps at tt and 80.1 Mcps at ss_hot, and at 500 Mcps 132.1 and
+128.4 Mcps, 2 to 3 % above the non-paralysable curve. A photon that lands while
 rst is high is held by M_R and counted when rst falls, so the pixel is blind
 for less than its dead time.
 
@@ -302,56 +326,62 @@ duiq_cal goes through the kit's stock OpenROAD flow on sky130hd by one script
 (flow/run_flow.py, bench flow of signoff/duiq.toml), at the 250 MHz clock with
 the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views and a
 5 % derate. The following table gives its figures from the .ci/run of commit
-c618af8 (slacks and violations) and from the flow script's own OpenSTA power
+83002af (slacks and violations) and from the flow script's own OpenSTA power
 reports of the same netlist (power).
 
 =================================  =========  ==================================
 figure                             value      note
 =================================  =========  ==================================
-setup slack (ns)                   -1.153     slow view, missed
-hold slack (ns)                    0.123      fast view
+setup slack (ns)                   0.059      slow view
+hold slack (ns)                    0.186      fast view
 route violations                   0          after the detailed router
-cells with devices                 141        fill and tap cells left out
-idle power, clock stopped (nW)     0.69       OpenSTA, typical view
-power during a search (uW)         637        OpenSTA, typical view, 250 MHz
+cells with devices                 148        of 198, the 50 tap cells left out
+idle power, clock stopped (nW)     0.79       OpenSTA, typical view
+power during a search (uW)         634        OpenSTA, typical view, 250 MHz
 =================================  =========  ==================================
 
-The setup paths that fail run from the rising-edge start synchroniser and
-capture flop to the falling-edge output registers, which leaves half a period
-for three or four gates at the slow view. The registers must move to one
-clock edge, which also moves the end of calibration. The row stands in
-signoff/pending. The routed netlist (bench/duiq_cal_routed.spice, generated by
-the flow script) runs at transistor level beside the co-simulated duiq_cal in
-the power bench, so its own current is part of the power row.
+Every register but launch_en changes on the rising edge, so the only
+half-cycle paths are from the state into launch_en and from launch_en to the
+front end's launch flop. The rising-edge capture flop's sample is read straight
+into the trim code, with the two results (bit kept or cleared) and the
+saturated flags precomputed from registered values, so that the sample only
+selects; the flow keeps that selection as a module of its own (flow/
+synth_keep.tcl) so that synthesis does not fold the sample back into the
+compares. The routed netlist (bench/duiq_cal_routed.spice, generated by the
+flow script) runs at transistor level, reset and then idle with its clock
+gated, in a short deck of its own (bench/cal_idle.spice) whose current the
+power bench adds to the pixel's (section 6).
 
 The logic bench (tools/logic_bench.py, model/tb_logic.sv) runs duiq_cal around
-the model for 328 cases: code-0 hold-offs of 1.5 to 4.5 ns and per-code slopes
-scaled 0.5 to 2.5 times, which covers every corner and the crossings and both
-rails of the code, each with start asserted again during operation and during
-a search, rst_n during a search, a photon during calibration, and a clock that
-stops and restarts. Each check compares against the code that the model's own
-parameters give. The reset test (model/tb_reset.sv) asserts rst_n from time
-zero with the inputs unknown or toggling and checks every output for X or Z.
-The following table gives the figures of the logic bench in the .ci/run of
-commit c618af8.
+the model on 41 hold-off lines: code-0 hold-offs of 1.5 to 4.5 ns and per-code
+slopes scaled 0.5 to 2.5 times, which covers every corner and the crossings and
+both rails of the code. On each line it holds the cases of README section 4:
+start while the clock is high, start again at every phase of a search and at
+the last trial boundary, a start of two periods during a search, start held
+across the end of a search, a photon before, during and at the end of a
+search, a clock that stops while idle, between trials and between launch and
+sample, and rst_n during a trial followed by a photon with no new search. Each
+check compares against the code that the hold-off as the bench places it gives,
+not the model's own decision. The reset test (model/tb_reset.sv) asserts rst_n
+from time zero with the inputs unknown or toggling and checks every output for
+X or Z. The following table gives the figures of the logic bench in the same
+run.
 
-=====================  =======
-figure                 value
-=====================  =======
-checks                 9102
-failed checks          47
-reset checks           66
-outputs left unknown   0
-=====================  =======
+====================================  =======
+figure                                value
+====================================  =======
+cases                                 451
+checks                                33911
+failed checks                         0
+reset checks                          82
+outputs left unknown                  0
+start edge to done, idle (periods)    23.98
+start edge to done, search (periods)  25.89
+====================================  =======
 
-Of the failed checks, 41 (one on every hold-off line) are start asserted again
-during a search. duiq_cal looks for a start edge only when it is idle, and the
-edge has passed when the search ends, so no new search begins after the
-request. The other 6 come from the model, whose launch flop is not cleared when
-cal33 falls as the launch flop of duiq_calfront is, so after rst_n during a
-trial the next search never launches bit 6. The row stands in signoff/pending. A planted fault (tests/faults/cal_saturated_reset.patch,
-saturated left out of the reset branch) leaves eight outputs unknown after
-reset in the same bench, so logic_reset fails.
+A planted fault (tests/faults/cal_saturated_reset.patch, saturated left out of
+the reset branch) left 8 outputs unknown after reset on a patched copy in the
+faults stage of the same run, so logic_reset fails there.
 
 9. Layout
 ---------

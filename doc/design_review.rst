@@ -6,7 +6,7 @@ Design review
 =============
 
 1. Findings on the architecture
------------------------
+-------------------------------
 
 The architecture was reviewed before design work, and the findings below were fixed in
 the architecture. Each row names the bench and row of signoff/duiq.toml that covers it.

@@ -55,8 +55,8 @@ following table lists the ports of the front end.
 
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit c618af8 on a clean clone (later commits changed documents, a
-testbench comment and the pending list only).
+of commit 83002af on a clean clone (later commits changed documents, plots
+and the pending list only).
 Every bench simulates duiq_core extracted from its drawn layout (capacitance
 only) and the other blocks from their schematics, so every figure here is of
 the extracted core. Corners are tt (3.3 V, 1.8 V, 27 C),
@@ -69,17 +69,17 @@ ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 | avalanche_at_reset (uA) | at most 10 | 0 | 0 | 0 | 0 | 0 | met |
 | reset_time (ns) | at most 1.0 | 0.350 | 0.357 | 0.454 | 0.286 | 0.359 | met |
 | holdoff (ns) | 3.6 to 4.4 | 4.103 | 4.002 | 4.070 | 4.098 | 4.163 | met |
-| holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.086 to 4.136 | 3.987 to 4.074 | 4.058 to 4.138 | 4.088 to 4.115 | 4.137 to 4.169 | met |
+| holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.088 to 4.131 | 3.990 to 4.087 | 4.053 to 4.132 | 4.089 to 4.120 | 4.133 to 4.166 | met |
 | count_rate (Mcps) | at least 150 | 223.8 | 198.5 | 169.1 | 282.2 | 244.6 | met |
 | count_rate_stretch (Mcps) | at least 200 | 223.8 | 198.5 | 169.1 | 282.2 | 244.6 | missed at ss_hot (stretch) |
-| power (uW) | at most 200 | 199.17 |  |  |  |  | met |
+| power (uW) | at most 200 | 199.26 |  |  |  |  | met |
 | function_typical (errors) | 0 | 0 |  |  |  |  | met |
 | function_corners (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model_agreement (%) | at most 5 | 0.127 | | | | | met |
-| logic_bench (failures) | 0 | 47 | | | | | missed, pending |
+| model_agreement (%) | at most 5 | 0.125 | | | | | met |
+| logic_bench (failures) | 0 | 0 | | | | | met |
 | logic_reset (unknowns) | 0 | 0 | | | | | met |
-| flow_setup_slack (ns) | at least 0 | -1.153 | | | | | missed, pending |
-| flow_hold_slack (ns) | at least 0 | 0.123 | | | | | met |
+| flow_setup_slack (ns) | at least 0 | 0.059 | | | | | met |
+| flow_hold_slack (ns) | at least 0 | 0.186 | | | | | met |
 | flow_route_violations | 0 | 0 | | | | | met |
 
 The project adds rows of its own for the budgets of the architecture. The
@@ -95,13 +95,16 @@ following table gives them from the same run.
 | phase_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | reset_pulse (ns) | at most 0.7 | 0.480 | 0.538 | 0.654 | 0.370 | 0.451 | met |
 | reset_margin (ns) | at least 0.05 | 0.130 | 0.180 | 0.200 | 0.084 | 0.092 | met |
+| model_code (codes) | at most 1 | 0 | | | | | met |
 
 The calibrated code was 27 at tt, 10 at ss_cold, 1 at ss_hot, 76 at ff_cold
 and 50 at ff_hot (function bench). At tt the power bench gave an idle current
-of 0.96 uA from 3.3 V and 19.3 pJ a count, with 3.6 uW from 1.8 V, of which
-3.1 uW is the idle logic with its clock gate. The power bench runs the routed
-netlist of duiq_cal at transistor level beside the co-simulated logic, with
-its clock gated, so its own current is part of the row. signoff's own table labels every
+of 0.96 uA from 3.3 V and 19.3 pJ a count, with 3.66 uW from 1.8 V, of which
+3.21 uW is drawn between photons by the clock gate, the shifters and the
+routed duiq_cal (0.097 uW of it). The power bench runs the pixel with
+duiq_cal co-simulated, and the routed netlist of duiq_cal at transistor level,
+reset and then idle with its clock gated, in a short deck of its own; it adds
+the two figures, so the logic's own current is part of the row. signoff's own table labels every
 figure of this configuration 'met on the schematic', while its notes list
 duiq_core apart from the cells simulated from their SPICE netlists; the
 quench time of 1.483 ns at ss_hot is the extracted core's (the schematic core
@@ -233,26 +236,27 @@ bench runs only at ss_hot and ff_cold.
 
 | bench | time (s) | budget (s) |
 |---|---|---|
-| quench | 79 | 30 |
-| avalanche | 49 | 30 |
-| reset | 33 | 30 |
-| rate | 53 | 45 |
-| holdoff | 156 | 60 |
-| power | 1197 | 120 |
-| function | 109 | 120 |
-| phase | 46 | 60 |
-| calfront | 69 | none |
-| readback | 8 | none |
-| model | 164 | 180 |
-| logic | 85 | 10 |
-| flow | 110 | 300 |
+| quench | 73 | 30 |
+| avalanche | 42 | 30 |
+| reset | 38 | 30 |
+| rate | 59 | 45 |
+| holdoff | 140 | 60 |
+| power | 160 | 120 |
+| function | 125 | 120 |
+| phase | 53 | 60 |
+| calfront | 71 | none |
+| readback | 10 | none |
+| model | 213 | 180 |
+| logic | 64 | 10 |
+| flow | 146 | 300 |
 
-The whole .ci/run of c618af8 took 39.2 minutes on 8 cores, against an aim
-of 30 minutes (that of f116525 took 24.2). The power bench is the longest
-run: with the routed netlist of duiq_cal at transistor level beside the
-co-simulated logic it took 1197 s, where it took 160 s without it, and the
-spec check of signoff/duiq.toml took 2148 s. The times are those of the run
-folders (first deck or command written to last log line).
+The whole .ci/run of 83002af took 26.3 minutes (1577 s) on 8 cores, against
+an aim of 30 minutes, and the spec check of signoff/duiq.toml took 1329 s of
+it. The power bench runs its two decks side by side: the pixel with duiq_cal
+co-simulated, and the routed netlist of duiq_cal alone in a 30 ns deck
+(bench/cal_idle.spice), which brought the bench from 1197 s in the run of
+c618af8 to 160 s. The times are those of the run folders (first file written
+to last file written).
 
 ## 6. Files
 
@@ -271,9 +275,10 @@ folders (first deck or command written to last log line).
 The model bench (tools/model_bench.py) fits the model from block runs with the
 extracted core, lets duiq_cal calibrate the model in Icarus, and simulates the
 transistor pixel at the model's code. In the .ci/run above it gave a dead time of
-5.664 ns from the model and 5.671 ns from the transistors at code 25 at tt
-(0.127 %), and `make model-records` gave 0.019 to 0.202 % at the other
-corners. The planted fault
+5.756 ns from the model and 5.763 ns from the transistors at code 27 at tt
+(0.125 %), with the model and the transistor pixel both calibrating to code 27,
+and `make model-records` (commit be8c858) gave 0.012 to 0.238 % and equal codes
+at the other corners. The planted fault
 tests/faults/holdoff_bank_gate.patch (the 64-unit bank switched by trim5) is a
 [[fault]] of signoff/duiq.toml caught by model_agreement: in the same run on a
 patched copy the error was 41.3 %.
@@ -285,6 +290,6 @@ rst). Both are caught by LVS: the benches simulate the extracted core, so LVS
 is the only check that reads the core's schematic.
 
 doc/function_tt.png is written by tools/plot_waves.py from the function bench's
-waveforms at tt (here those of the .ci/run of commit 3d3be2f; `make run` writes
+waveforms at tt (here those of the .ci/run of commit 83002af; `make run` writes
 the same plot to build/function_tt.png), and doc/delay_starved.png and
 doc/gmid_nfet_05v0_nvt.png by tools/build_tables.py.
