@@ -55,7 +55,7 @@ following table lists the ports of the front end.
 
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit 83002af on a clean clone (later commits changed documents, plots
+of commit 83002af on a clean clone (later commits changed documents, plots, a plot title
 and the pending list only).
 Every bench simulates duiq_core extracted from its drawn layout (capacitance
 only) and the other blocks from their schematics, so every figure here is of
