@@ -228,11 +228,16 @@ def fit_reset(pixel, rest_v, vdd_v):
 # Calibration offset on the pixel
 # ==============================================================================
 
+def seven_bit(code, what):
+    """code as an int; anything but a whole number from 0 to CODE_MAX raises."""
+    if code != int(code) or not 0 <= code <= CODE_MAX:
+        raise BenchError(f"{what} {code:g} is not a 7-bit code")
+    return int(code)
+
+
 def offset_codes(code):
     """The transistors' calibrated code and the next one up, one on each side of the boundary."""
-    if code != int(code) or not 0 <= code <= CODE_MAX:
-        raise BenchError(f"calibrated code {code:g} is not a 7-bit code")
-    low = min(int(code), CODE_MAX - 1)
+    low = min(seven_bit(code, "calibrated code"), CODE_MAX - 1)
     return low, low + 1
 
 
@@ -302,10 +307,7 @@ def setup_for_offset(offset_ns, clock_to_launch_ns, schmitt_ns):
 
 
 def transistor_code(figures):
-    code = figures["calibrated_code"]
-    if code != int(code) or not 0 <= code <= CODE_MAX:
-        raise BenchError(f"the transistors calibrated to {code:g}, not a 7-bit code")
-    return int(code)
+    return seven_bit(figures["calibrated_code"], "the transistors' calibrated code")
 
 
 # ==============================================================================
