@@ -55,8 +55,10 @@ following table lists the ports of the front end.
 
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit 83002af on a clean clone (later commits changed documents, plots, a plot title
-and the pending list only).
+of commit 83002af on a clean clone. Later commits changed documents, plots, a
+plot title, the pending list and one code check in tools/model_bench.py; the
+.ci/run of 020a317 on a clean clone gave every figure of signoff/duiq.toml
+unchanged, in 26.5 minutes.
 Every bench simulates duiq_core extracted from its drawn layout (capacitance
 only) and the other blocks from their schematics, so every figure here is of
 the extracted core. Corners are tt (3.3 V, 1.8 V, 27 C),
