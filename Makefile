@@ -49,6 +49,17 @@ drift: all
 model-records: all
 	$(PYTHON) tools/model_records.py
 
+.PHONY: mismatch-record
+mismatch-record: all
+	$(PYTHON) tools/mismatch_record.py
+
+# Quench, hold-off, energy and wiring tables into doc/records/budget_$(LABEL).rst
+LABEL ?= after
+
+.PHONY: budget
+budget: all
+	$(PYTHON) tools/budget.py $(LABEL)
+
 # Datasheet curves from the committed records; the waveform plot reruns the
 # function bench at tt.
 plots: layout-png run

@@ -17,6 +17,7 @@ source $ROOT/bench/calibration_result.control
 let supply_power = -v(supply_src)*i(vsupply)
 let logic_power = -v(logic_src)*i(vlogic)
 let supply_current = -i(vsupply)
+let logic_current = -i(vlogic)
 
 * ------------------------------------------------------------------------------
 * Mean power over two whole periods
@@ -36,6 +37,7 @@ meas tran logic_uw avg logic_power from=145n to=345n
 let idle_supply_a = -1
 let idle_early_a = -1
 let idle_late_a = -1
+let idle_logic_a = -1
 let idle_supply_w = -1
 let idle_logic_w = -1
 let event1_supply_j = -1
@@ -45,6 +47,7 @@ let event2_logic_j = -1
 meas tran idle_supply_a avg supply_current from=205n to=245n
 meas tran idle_early_a avg supply_current from=205n to=225n
 meas tran idle_late_a avg supply_current from=225n to=245n
+meas tran idle_logic_a avg logic_current from=205n to=245n
 meas tran idle_supply_w avg supply_power from=205n to=245n
 meas tran idle_logic_w avg logic_power from=205n to=245n
 meas tran event1_supply_j integ supply_power from=148n to=188n
@@ -59,6 +62,7 @@ let energy_pj = (event1_pj + event2_pj)/2
 let idle_ua = idle_supply_a*1e6
 let idle_drift_ua = (idle_late_a - idle_early_a)*1e6
 let idle_logic_uw = idle_logic_w*1e6
+let idle_logic_ua = idle_logic_a*1e6
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -70,15 +74,16 @@ let idle_logic_uw = idle_logic_w*1e6
 let pixel_power_uw = (supply_uw + logic_uw)*1e6
 let supply_power_uw = supply_uw*1e6
 let logic_power_uw = logic_uw*1e6
-if (supply_uw lt 0) or (logic_uw lt 0) or (idle_supply_w lt 0) or (idle_early_a lt 0) or (idle_late_a lt 0) or (event1_supply_j lt 0) or (event2_supply_j lt 0)
+if (supply_uw lt 0) or (logic_uw lt 0) or (idle_supply_w lt 0) or (idle_early_a lt 0) or (idle_late_a lt 0) or (idle_logic_a lt 0) or (event1_supply_j lt 0) or (event2_supply_j lt 0)
   echo "Error: a power measure found nothing"
   let pixel_power_uw = 1e6
   let energy_pj = 1e6
   let idle_ua = 1e6
+  let idle_logic_ua = 1e6
 end
 if (event1_pj le 0) or (event2_pj le 0)
   echo "Error: an event used less energy than the idle circuit"
   let energy_pj = 1e6
 end
-print pixel_power_uw supply_power_uw logic_power_uw idle_ua idle_drift_ua idle_logic_uw energy_pj event1_pj event2_pj calibrated_code
+print pixel_power_uw supply_power_uw logic_power_uw idle_ua idle_drift_ua idle_logic_uw idle_logic_ua energy_pj event1_pj event2_pj calibrated_code
 .endc

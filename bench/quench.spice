@@ -13,6 +13,16 @@ Vtrig  trig 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
 * ------------------------------------------------------------------------------
 .include schmitt_reference.spice
 
+* ------------------------------------------------------------------------------
+* Sense inverter switching point
+* ------------------------------------------------------------------------------
+* A replica of XMSP and XMSN with its input tied to its output sits at the
+* inverter's switching point, on the stiff reference supply.
+XMSP_replica  switch_point switch_point reference_vdd reference_vdd sky130_fd_pr__pfet_g5v0d10v5
++             w=4    l=0.5 ad=1.240 as=1.240 pd=8.62 ps=8.62
+XMSN_replica  switch_point switch_point 0 0 sky130_fd_pr__nfet_g5v0d10v5
++             w=0.42 l=0.5 ad=0.130 as=0.130 pd=1.46 ps=1.46
+
 .control
 set num_threads=1
 
@@ -24,5 +34,24 @@ meas tran onset when v(iav)=100 rise=1 from=39n
 meas tran crossing when v(anode)=$&schmitt_upper_v rise=1 from=39n
 let quench_ns = (crossing - onset)*1e9
 let resting_anode_v = abs(resting)
+
+* Quench breakdown
+* The sense trip is the anode at the instant sns crosses the switching point,
+* so the anode reaches it at that same instant on a monotonic rise.
+let half = vdd_final/2
+meas tran switch_point_v find v(switch_point) at=39.9n
+meas tran sense_time when v(xpixel.xcore.sns)=$&switch_point_v fall=1 from=39n
+meas tran sense_trip_v find v(anode) at=sense_time
+meas tran trip_time when v(anode)=$&sense_trip_v rise=1 from=39n
+meas tran senseh_time when v(xpixel.xcore.senseh)=$&half rise=1 from=39n
+meas tran gate_time when v(xpixel.xcore.mq_g)=$&half fall=1 from=39n
+let quench_trip_ns = (trip_time - onset)*1e9
+let quench_sense_ns = (sense_time - onset)*1e9
+let quench_senseh_ns = (senseh_time - onset)*1e9
+let quench_gate_ns = (gate_time - onset)*1e9
+let trip_distance_v = sense_trip_v - resting
+
 print quench_ns resting_anode_v schmitt_upper_v
+print quench_trip_ns quench_sense_ns quench_senseh_ns quench_gate_ns
+print switch_point_v sense_trip_v trip_distance_v
 .endc

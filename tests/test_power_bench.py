@@ -17,7 +17,7 @@ import power_bench  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
 PIXEL = {"pixel_power_uw": 190.0, "supply_power_uw": 150.0, "logic_power_uw": 40.0, "idle_ua": 0.95,
-         "idle_drift_ua": 0.001, "idle_logic_uw": 3.0, "energy_pj": 19.0, "event1_pj": 18.5,
+         "idle_drift_ua": 0.001, "idle_logic_uw": 3.0, "idle_logic_ua": 1.7, "energy_pj": 19.0, "event1_pj": 18.5,
          "event2_pj": 19.5, "calibrated_code": 27.0}
 
 
@@ -36,6 +36,8 @@ def test_routed_logic_power_is_added_to_the_pixel():
     assert figures["cal_idle_power_uw"] == pytest.approx(18.0)
     assert figures["logic_power_uw"] == pytest.approx(58.0)
     assert figures["idle_logic_uw"] == pytest.approx(21.0)
+    assert figures["idle_logic_ua"] == pytest.approx(11.7)
+    assert figures["idle_ua"] == pytest.approx(0.95)
     assert figures["supply_power_uw"] == pytest.approx(150.0)
     assert figures["power_uw"] == pytest.approx(figures["supply_power_uw"] + figures["logic_power_uw"])
     assert figures["cal_idle_drift_ua"] == pytest.approx(0.2)
@@ -77,9 +79,10 @@ def test_garbled_idle_halves_fail(drift):
         power_bench.combine(PIXEL, idle(current_ua=0.025, early_ua=0.025, late_ua=drift))
 
 
-def test_missing_figure_fails():
+@pytest.mark.parametrize("name", ["energy_pj", "idle_logic_ua"])
+def test_missing_figure_fails(name):
     broken = dict(PIXEL)
-    del broken["energy_pj"]
+    del broken[name]
     with pytest.raises(KeyError):
         power_bench.combine(broken, idle())
 

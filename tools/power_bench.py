@@ -15,7 +15,7 @@ from model_bench import BenchError, corner_from_environment, netlist_cells, run_
 PIXEL_DECK = "bench/power.spice"
 IDLE_DECK = "bench/cal_idle.spice"
 PIXEL_FIGURES = ["pixel_power_uw", "supply_power_uw", "logic_power_uw", "idle_ua", "idle_drift_ua",
-                 "idle_logic_uw", "energy_pj", "event1_pj", "event2_pj", "calibrated_code"]
+                 "idle_logic_uw", "idle_logic_ua", "energy_pj", "event1_pj", "event2_pj", "calibrated_code"]
 IDLE_FIGURES = ["cal_idle_power_uw", "cal_idle_ua", "cal_idle_early_ua", "cal_idle_late_ua"]
 
 # The idle current still decays in its window, as the cells' inner nodes leak
@@ -48,6 +48,7 @@ def combine(pixel, idle):
         "idle_ua": pixel["idle_ua"],
         "idle_drift_ua": pixel["idle_drift_ua"],
         "idle_logic_uw": pixel["idle_logic_uw"] + added,
+        "idle_logic_ua": pixel["idle_logic_ua"] + current,
         "energy_pj": pixel["energy_pj"],
         "event1_pj": pixel["event1_pj"],
         "event2_pj": pixel["event2_pj"],
