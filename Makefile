@@ -49,6 +49,10 @@ drift: all
 model-records: all
 	$(PYTHON) tools/model_records.py
 
+.PHONY: schematic-corners
+schematic-corners:
+	$(PYTHON) tools/schematic_corners.py
+
 .PHONY: mismatch-record
 mismatch-record: all
 	$(PYTHON) tools/mismatch_record.py

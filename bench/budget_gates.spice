@@ -13,7 +13,6 @@ set num_threads=1
 save v(vdd) v(anode) v(iav) v(rst) v(code_value) i(vcore33)
 + @m.xcore.xmqp1.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xcore.xmqp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xcore.xmqp3.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xcore.xmd1k.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xcore.xmd2p.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xcore.xmd3p.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -27,7 +26,6 @@ tran 10p 176n
 * from source to drain.
 let gate_current = @m.xcore.xmqp1.msky130_fd_pr__pfet_g5v0d10v5[id]
 + + @m.xcore.xmqp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ + @m.xcore.xmqp3.msky130_fd_pr__pfet_g5v0d10v5[id]
 let driver_current = @m.xcore.xmd1k.msky130_fd_pr__pfet_g5v0d10v5[id]
 + + @m.xcore.xmd2p.msky130_fd_pr__pfet_g5v0d10v5[id]
 + + @m.xcore.xmd3p.msky130_fd_pr__pfet_g5v0d10v5[id]

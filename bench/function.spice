@@ -8,6 +8,7 @@ Vtrig  trig 0 PULSE(0 1 150n 50p 50p 100p 6.667n 8)
 .control
 set num_threads=1
 save v(anode) v(count) v(xpixel.rst) v(vdd) v(vdd_logic) v(done) v(saturated)
++ v(iav) v(xpixel.xcore.rst_n) v(xpixel.xcore.sns) v(xpixel.xcore.arm)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 tran 10p 212n
 source $ROOT/bench/calibration_result.control
@@ -31,7 +32,53 @@ end
 let missed = 8 - hit
 let extra = total - hit
 let count_errors = missed + extra
-print count_errors missed extra calibrated_code calibration_ns
+
+* ------------------------------------------------------------------------------
+* Back-to-back cycle
+* ------------------------------------------------------------------------------
+* From each avalanche onset to the loop armed for the next photon, which is
+* the last of rst falling, rst_n rising (footer on), arm rising (M_Q's gate
+* released) and sns rising (sense node re-armed), each through half the supply.
+let cycle_max = -1
+let cycle_ok = 1
+let photon = 0
+while photon < 8
+  let window_start = 150e-9 + photon*6.667e-9
+  let onset = -1
+  let rst_fall = -1
+  let release = -1
+  let enable = -1
+  let rearm = -1
+  meas tran onset when v(iav)=100 rise=1 from=$&window_start
+  meas tran rst_fall when v(xpixel.rst)=$&half fall=1 from=$&onset
+  meas tran release when v(xpixel.xcore.rst_n)=$&half rise=1 from=$&onset
+  meas tran enable when v(xpixel.xcore.arm)=$&half rise=1 from=$&onset
+  meas tran rearm when v(xpixel.xcore.sns)=$&half rise=1 from=$&onset
+  if (onset lt window_start) or (onset gt window_start + 6.667e-9) or (rst_fall lt 0) or (release lt 0) or (enable lt 0) or (rearm lt 0)
+    let cycle_ok = 0
+  end
+  let armed = rst_fall
+  if release gt armed
+    let armed = release
+  end
+  if enable gt armed
+    let armed = enable
+  end
+  if rearm gt armed
+    let armed = rearm
+  end
+  if armed - onset gt cycle_max
+    let cycle_max = armed - onset
+  end
+  let photon = photon + 1
+end
+let back_to_back_cycle_ns = cycle_max*1e9
+if cycle_ok eq 0
+  echo "Error: a photon gave no avalanche in its period, or its cycle did not end"
+  let back_to_back_cycle_ns = 999
+end
+
+print count_errors missed extra calibrated_code calibration_ns back_to_back_cycle_ns
 set wr_vecnames
 set wr_singlescale
 wrdata function_waves.txt v(anode) v(xpixel.rst) v(count)

@@ -222,6 +222,7 @@ alterparam photon_c = $&offset
 * ------------------------------------------------------------------------------
 reset
 save v(iav) v(count) v(vdd_logic) v(cal) v(anode) v(xpixel.sch) v(xpixel.cal33)
++ v(xpixel.rst)
 tran 10p 268n 0 25p
 
 let logic_final = -1
@@ -279,6 +280,19 @@ while k le onset_total
   end
   let k = k + 1
 end
+
+* The reset-pulse case tests nothing unless its second avalanche starts
+* while rst is still high.
+let misplaced = 0
+let pulse_onset = -1
+let rst_level = -1
+meas tran pulse_onset when v(iav)=100 rise=2 from=112n
+meas tran rst_level find v(xpixel.rst) at=$&pulse_onset
+if (pulse_onset lt 112e-9) or (pulse_onset ge 137e-9) or (rst_level lt $half)
+  echo "Error: the photon of case 4 started no avalanche inside the reset pulse"
+  let misplaced = 1
+end
+echo "case 4: second avalanche at $&pulse_onset s, rst at $&rst_level V"
 
 * Count pulses and their widths
 let above = v(count) gt logic_half
@@ -389,7 +403,7 @@ while w < cases
 end
 echo "cases: 0 rest, 1 quench, 2 early hold-off, 3 late hold-off, 4 reset pulse, 5 rst falling, 6 re-armed, 7 cal entry and photon in calibration, 8 sch 0.2 ns ahead of cal"
 
-let phase_errors = missed_total + extra_total + runt_total + not_at_rest + empty_total
+let phase_errors = missed_total + extra_total + runt_total + not_at_rest + empty_total + misplaced
 if run_ok eq 0
   echo "Error: a measure of the phase bench found nothing"
   let phase_errors = 999

@@ -334,3 +334,54 @@ section 8 with the core extracted from its drawn layout (capacitance only).
    bench failed there in make model-records. Fixed: the deck runs without the
    step limit, as the function bench does, and calibrates to code 10 at
    ss_cold, the function bench's code.
+
+10. Reset end
+-------------
+
+10.1 Reset bench read the edges of a free-running pixel
+   The reset bench took rst falling and the anode at 0.25 V from 39 ns, so a
+   pixel that free-ran from power-up gave the edges of its own cycle. On the
+   schematic at ff_cold it printed a pulse of -3.28 ns and a margin of
+   0.006 ns, although the pixel free-ran there as at ff_hot. Fixed: both
+   edges are taken after rst rises for the photon, and every figure is
+   voided when the anode is not at rest before the photon or a measure finds
+   nothing.
+
+10.2 Reset pulse ended by the extracted wiring
+   The kill loop ended the pulse on the schematic at ff_hot 0.015 ns before
+   the anode reached 0.25 V (8.10). Fixed by XMKIP at l = 0.8, which slows
+   both killb and kill. With the core's schematic alone the margin is 0.065
+   to 0.164 ns over the corners (0.065 ns at ff_cold), the quench bench's
+   anode rests at 0.003 to 0.055 V and no corner free-runs (make
+   schematic-corners). A longer XMKN3, XMD1L or XMD2P lengthened the pulse at
+   ss_hot by the same 1.35 times its gain at ff_hot. On the extracted core
+   the margin is 0.163 ns at ff_cold and 0.344 ns at ss_hot, because the
+   wiring on killb and kill stretches the longer loop further.
+
+10.3 Back-to-back cycle of 7.05 ns at ss_hot
+   With the loop counted as armed only once rst is below half the supply and
+   rst_n and sns are above it, the cycle at the calibrated code (code 1) was
+   7.05 ns on the extracted core, because rst_n rose 0.83 ns after rst fell
+   through the 1 um XMHP. With the longer pulse of 10.2, XMHP at 2 um
+   relatches no corner of the quench, reset and phase benches on the
+   schematic, nor of the reset bench on the extracted core, and the lag is
+   0.46 ns. The cycle is 6.89 ns, of which 6.43 ns runs to rst falling.
+   Not fixed: it misses the 6.45 ns aim, and the pulse of 0.798 ns at ss_hot
+   on the extracted core misses the 0.7 ns reset_pulse row. A driver without
+   the skew for the end of the pulse (XMD1P and XMD1K at 10 um, XMD2N at
+   8 um, XMD3P at 24 um) gave the same schematic margins without a longer
+   XMKIP and 0.17 ns less from rg_b to rst at ss_hot, but adds an estimated
+   45 fF of switched gate (about 4.5 uW at 10 Mcps, not simulated) against
+   0.8 uW of power margin, so it was not taken.
+
+10.4 Quench of 1.525 ns at ss_hot after the longer pulse
+   With XMKIP at l = 0.8 the anode has settled at ground well before rst
+   falls on the extracted core, and M_R's channel and overlap charge then
+   kick it to -0.042 V as M_R turns off, where the shorter pulse left it at
+   -0.009 V. The next quench starts 33 mV lower, so the quench bench gives
+   1.525 ns at ss_hot against the 1.5 ns limit, and the core bench 1.515 ns
+   (XMHP at 1 or 2 um makes no difference). A slower rst fall (XMD3N at 6 um)
+   did not reduce the kick. Open: the schematic's reset margin and the
+   extracted core's quench pull the pulse length in opposite directions, so
+   the pulse end and the anode's rest level after M_R turns off must be
+   settled together.

@@ -36,10 +36,9 @@ DEVICES = [
     ("XMTP3",    "pfet", 0.42,  0.5,   1, "sch_p",    "sch",      "vss",   "vdd", "quench", "pa",  0),
     ("XMTP1",    "pfet", 3,     0.5,   1, "sch_p",    "anode",    "vdd",   "vdd", "quench", "pa",  1),
     ("XMTP2",    "pfet", 3,     0.5,   1, "sch",      "anode",    "sch_p", "vdd", "quench", "pa",  2),
-    ("XMQ",      "pfet", 56,    0.5,  10, "anode",    "mq_g",     "vdd",   "vdd", "quench", "pa",  3),
-    ("XMQP2",    "pfet", 8,     0.5,   2, "mq_g",     "rg_b",     "vdd",   "vdd", "quench", "pa",  4),
+    ("XMQ",      "pfet", 50,    0.5,  10, "anode",    "mq_g",     "vdd",   "vdd", "quench", "pa",  3),
+    ("XMQP2",    "pfet", 5,     0.5,   2, "mq_g",     "arm",      "vdd",   "vdd", "quench", "pa",  4),
     ("XMQP1",    "pfet", 1.5,   0.5,   1, "mq_g",     "senseh",   "vdd",   "vdd", "quench", "pa",  5),
-    ("XMQP3",    "pfet", 1,     0.5,   1, "mq_g",     "rst_n",    "vdd",   "vdd", "quench", "pa",  6),
 
     ("XMTN3",    "nfet", 2.4,   0.5,   1, "sch_n",    "sch",      "vdd",   "vss", "quench", "na",  0),
     ("XMTN1",    "nfet", 1.5,   0.5,   1, "sch",      "anode",    "sch_n", "vss", "quench", "na",  1),
@@ -47,8 +46,7 @@ DEVICES = [
     ("XMTN4",    "nfet", 1.5,   0.5,   1, "sch_m",    "anode",    "vss",   "vss", "quench", "na",  3),
     ("XMR",      "nfet", 36,    0.5,   8, "anode",    "rst",      "vss",   "vss", "quench", "na",  4),
     ("XMQN1",    "nfet", 12,    0.5,   3, "mq_g",     "senseh",   "mq_x",  "vss", "quench", "na",  5),
-    ("XMQN2",    "nfet", 12,    0.5,   3, "mq_x",     "rg_b",     "mq_y",  "vss", "quench", "na",  6),
-    ("XMQN3",    "nfet", 12,    0.5,   3, "mq_y",     "rst_n",    "vss",   "vss", "quench", "na",  7),
+    ("XMQN2",    "nfet", 10,    0.5,   2, "mq_x",     "arm",      "vss",   "vss", "quench", "na",  6),
 
     ("XMS",      "nfet", 0.42,  0.5,   1, "anode",    "sns",      "rest",  "vss", "quench", "nb",  0),
     ("XMT",      "nvt",  0.42,  0.9,   1, "rest",     "rest",     "vss",   "vss", "quench", "nb",  1),
@@ -58,15 +56,17 @@ DEVICES = [
     ("XMSR",     "nfet", 1,     0.5,   1, "senseh",   "rst",      "sr_x",  "vss", "quench", "nb",  5),
     ("XMSR2",    "nfet", 1,     0.5,   1, "sr_x",     "sns",      "vss",   "vss", "quench", "nb",  6),
     ("XMHN",     "nfet", 1.5,   0.5,   1, "rst_n",    "rst",      "vss",   "vss", "quench", "nb",  7),
+    ("XMRDN",    "nfet", 1,     0.5,   1, "rst_d",    "rst_n",    "vss",   "vss", "quench", "nb",  8),
 
-    ("XMLOAD",   "pfet", 2.52,  6,     1, "sns",      "vss",      "load",  "vdd", "quench", "pb",  0),
+    ("XMLOAD",   "pfet", 0.84,  2,     1, "sns",      "vss",      "load",  "vdd", "quench", "pb",  0),
     ("XMLG",     "pfet", 1,     0.5,   1, "load",     "senseh",   "vdd",   "vdd", "quench", "pb",  1),
     ("XMREARM",  "pfet", 3,     0.5,   1, "sns",      "rst_n",    "vdd",   "vdd", "quench", "pb",  2),
-    ("XMSP",     "pfet", 4,     0.5,   1, "senseh",   "sns",      "vdd",   "vdd", "quench", "pb",  3),
+    ("XMSP",     "pfet", 5,     0.5,   1, "senseh",   "sns",      "vdd",   "vdd", "quench", "pb",  3),
     ("XMHP",     "pfet", 1,     0.5,   1, "rst_n",    "rst",      "vdd",   "vdd", "quench", "pb",  4),
+    ("XMRDP",    "pfet", 0.42,  0.5,   1, "rst_d",    "rst_n",    "vdd",   "vdd", "quench", "pb",  5),
 
-    ("XMD3P",    "pfet", 16,    0.5,   4, "rst",      "drv2",     "vdd",   "vdd", "reset",  "pa",  0),
-    ("XMD2P",    "pfet", 10,    0.5,   2, "drv2",     "drv1",     "vdd",   "vdd", "reset",  "pa",  1),
+    ("XMD3P",    "pfet", 14,    0.5,   4, "rst",      "drv2",     "vdd",   "vdd", "reset",  "pa",  0),
+    ("XMD2P",    "pfet", 7,     0.5,   2, "drv2",     "drv1",     "vdd",   "vdd", "reset",  "pa",  1),
     ("XMD1P",    "pfet", 6,     0.5,   2, "drv1",     "rg_b",     "drv1_p", "vdd", "reset", "pa",  2),
     ("XMD1K",    "pfet", 6,     0.5,   2, "drv1_p",   "kill",     "vdd",   "vdd", "reset",  "pa",  3),
 
@@ -81,24 +81,30 @@ DEVICES = [
     ("XMKN3",    "nfet", 3,     0.5,   1, "killb",    "rst",      "kn_x",  "vss", "reset",  "nb",  3),
     ("XMKN4",    "nfet", 0.42,  0.5,   1, "killb",    "kill",     "kn_x",  "vss", "reset",  "nb",  4),
     ("XMKIN",    "nfet", 1,     0.5,   1, "kill",     "killb",    "vss",   "vss", "reset",  "nb",  5),
-    ("XMGN2",    "nfet", 5,     0.5,   1, "rg_b",     "dly",      "rg_x",  "vss", "reset",  "na",  4),
-    ("XMGN1",    "nfet", 5,     0.5,   1, "rg_x",     "sch_intb", "vss",   "vss", "reset",  "na",  5),
-    ("XMGN0",    "nfet", 1.5,   0.5,   1, "sch_intb", "sch_int",  "vss",   "vss", "reset",  "na",  6),
+    ("XMGN2",    "nfet", 2,     0.5,   1, "rg_b",     "dly",      "rg_x",  "vss", "reset",  "na",  4),
+    ("XMGN1",    "nfet", 2,     0.5,   1, "rg_x",     "sch_intb", "vss",   "vss", "reset",  "na",  5),
+    ("XMGN0",    "nfet", 2,     0.5,   1, "sch_intb", "sch_int",  "vss",   "vss", "reset",  "na",  6),
+    ("XMAN2",    "nfet", 3,     0.5,   1, "arm",      "dly",      "arm_x", "vss", "reset",  "na",  7),
+    ("XMAN1",    "nfet", 3,     0.5,   1, "arm_x",    "sch_intb", "vss",   "vss", "reset",  "na",  8),
+    ("XMAN3",    "nfet", 1,     0.5,   1, "arm",      "rst_d",    "vss",   "vss", "reset",  "nb",  6),
 
     ("XMKCP",    "pfet", 0.84,  0.5,   1, "cal_b",    "cal33",    "vdd",   "vdd", "reset",  "pb",  0),
     ("XMKP4",    "pfet", 0.42,  0.5,   1, "kp_x",     "kill",     "vdd",   "vdd", "reset",  "pb",  1),
     ("XMKP3",    "pfet", 0.42,  0.5,   1, "killb",    "rst",      "kp_x",  "vdd", "reset",  "pb",  2),
     ("XMKP1",    "pfet", 1,     0.5,   1, "killb",    "dly",      "vdd",   "vdd", "reset",  "pb",  3),
     ("XMKP2",    "pfet", 1,     0.5,   1, "killb",    "cal_b",    "vdd",   "vdd", "reset",  "pb",  4),
-    ("XMKIP",    "pfet", 6,     0.5,   2, "kill",     "killb",    "vdd",   "vdd", "reset",  "pb",  5),
-    ("XMGP2",    "pfet", 6,     0.5,   2, "rg_b",     "dly",      "vdd",   "vdd", "reset",  "pb",  6),
-    ("XMGP1",    "pfet", 6,     0.5,   2, "rg_b",     "sch_intb", "vdd",   "vdd", "reset",  "pb",  7),
+    ("XMKIP",    "pfet", 6,     0.8,   2, "kill",     "killb",    "vdd",   "vdd", "reset",  "pb",  5),
+    ("XMGP2",    "pfet", 2,     0.5,   1, "rg_b",     "dly",      "vdd",   "vdd", "reset",  "pb",  6),
+    ("XMGP1",    "pfet", 2,     0.5,   1, "rg_b",     "sch_intb", "vdd",   "vdd", "reset",  "pb",  7),
+    ("XMAP1",    "pfet", 4,     0.5,   1, "arm",      "rst_d",    "arm_p", "vdd", "reset",  "pb",  8),
+    ("XMAP2",    "pfet", 4,     0.5,   1, "arm_p",    "sch_intb", "vdd",   "vdd", "reset",  "pb",  9),
+    ("XMAP3",    "pfet", 1,     0.5,   1, "arm_p",    "dly",      "vdd",   "vdd", "reset",  "pb", 10),
     ("XMGP0",    "pfet", 3,     0.5,   1, "sch_intb", "sch_int",  "vdd",   "vdd", "reset",  "pa",  4),
 ]
 
 COLUMNS = ["quench", "reset"]
 
-CRITICAL = ["anode", "mq_g", "rst", "senseh", "sns", "rg_b", "drv1", "drv2", "rst_n"]
+CRITICAL = ["anode", "mq_g", "rst", "senseh", "sns", "rg_b", "arm", "drv1", "drv2", "rst_n"]
 PORTS = ["anode", "sch", "sch_int", "dly", "rst", "cal33", "vdd", "vss"]
 RAILS = {"p": "vdd", "n": "vss"}
 
