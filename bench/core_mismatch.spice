@@ -96,7 +96,7 @@ Vreplica_in        replica_in  0 PWL(0 {vdd} 4n {vdd} 24n {0.2*vdd} 44n {vdd})
 Xreplica           replica_in replica_out reference_vdd 0 sense_inverter_replica
 
 .subckt sense_inverter_replica in out vdd vss
-XMSP out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.240 as=1.240 pd=8.62 ps=8.62
+XMSP out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5    l=0.5 ad=1.550 as=1.550 pd=10.62 ps=10.62
 XMSN out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.130 as=0.130 pd=1.46 ps=1.46
 .ends sense_inverter_replica
 

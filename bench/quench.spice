@@ -19,7 +19,7 @@ Vtrig  trig 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
 * A replica of XMSP and XMSN with its input tied to its output sits at the
 * inverter's switching point, on the stiff reference supply.
 XMSP_replica  switch_point switch_point reference_vdd reference_vdd sky130_fd_pr__pfet_g5v0d10v5
-+             w=4    l=0.5 ad=1.240 as=1.240 pd=8.62 ps=8.62
++             w=5    l=0.5 ad=1.550 as=1.550 pd=10.62 ps=10.62
 XMSN_replica  switch_point switch_point 0 0 sky130_fd_pr__nfet_g5v0d10v5
 +             w=0.42 l=0.5 ad=0.130 as=0.130 pd=1.46 ps=1.46
 

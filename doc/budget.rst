@@ -116,9 +116,67 @@ The architecture sets no budget yet for the wiring on the anode (19.4 fF),
 mq_g (12.2 fF), sns (10.1 fF) and senseh (9.4 fF), and the ledger of section 5
 holds these nets against the quench aim.
 
-5. Quench ledger
+5. Measured budget after the loop changes
+-----------------------------------------
+
+The fast loop was changed in four places: M_Q's gate is pulled down by two
+devices in series instead of three, with the reset gate and the reset pulse
+combined ahead of it in one gate (arm), the sense load is a ninth of its
+former gate area at the same current, the kill loop is lengthened by XMKIP
+so that the schematic alone ends the reset, and M_Q is 50 um wide. The
+following tables come from the same testbenches on the changed core.
+
+.. include:: records/budget_after.rst
+
+The following table sets the main figures before and after the changes,
+both at ss_hot except the energy and power, which are at tt.
+
+=========================================  ======  =====  ==========================
+figure                                     before  after  plan
+=========================================  ======  =====  ==========================
+quench at ss_hot (ns)                      1.483   1.431  1.35
+sns falling to mq_g low at ss_hot (ns)     0.417   0.380  .
+hold-off at code 0 at ss_hot (ns)          3.999   3.897  2.5
+reset at ss_hot (ns)                       0.454   0.463  0.5
+energy a count at tt (pJ)                  19.29   19.38  .
+static current from 3.3 V at tt (uA)       0.954   0.351  .
+power at 10 Mcps at tt (uW)                199.3   198.2  180 (aim)
+=========================================  ======  =====  ==========================
+
+The static current from 3.3 V fell because the anode now rests at about
+-0.045 V after each reset (doc/failures.rst, 10.4), where the native sense
+device conducts less. The energy a count grew by 0.09 pJ, and with the lower
+static power the power at 10 Mcps fell by 1.1 uW. The power figure after the
+changes is the power bench's (working tree of 3fc7091).
+
+6. Quench ledger
 ----------------
 
-The ledger lists every capacitance that the IP hangs on the anode and on the
-nodes between the sense trip and M_Q's gate, in fF and in ps of quench at
-ss_hot, against the 1.35 ns aim.
+The ledger lists each change to the fast loop with the capacitance it moved
+and its effect on the quench at ss_hot. Every quench figure is the quench
+bench at ss_hot on the extracted core, run from the working tree of that
+step (the first row is commit 32525fd). A capacitance given as an estimate
+is the moved gate area at about 2 fF/um2 (the 5 V oxide, half of it on each
+side of an inverted channel); wiring figures are summed from the extracted
+netlist.
+
+===  ==============================================  ==========================================  ===========  ==========
+No.  change                                          node and capacitance                        quench (ns)  step (ps)
+===  ==============================================  ==========================================  ===========  ==========
+0    before                                          anode 19.4, mq_g 12.2, sns 10.1, senseh     1.483        .
+                                                     9.4 fF of wiring
+1    XMKIP at l = 0.8 (reset ended by design)        anode rests at -0.042 V instead of          1.525        +42
+                                                     -0.009 V after M_R turns off
+2    arm and the two-stack, XMSP at 5 um             one series device less on mq_g; mq_g        1.462        -63
+                                                     wiring 11.4 fF, senseh 10.0 fF
+3    XMLOAD at 0.84/2 um                             about 13 fF of the load's channel off sns   1.410        -52
+                                                     (estimate)
+4    M_Q at 50 um, smaller arm gates                 M_Q drain 7.75 instead of 8.68 um2 on the   1.431        +21
+                                                     anode; 6 um less gate on mq_g
+===  ==============================================  ==========================================  ===========  ==========
+
+The quench is 1.431 ns at ss_hot against the 1.35 ns aim, so the aim is not
+met. The extracted wiring after step 4 is 19.6 fF on the anode, 11.4 fF on
+mq_g, 10.5 fF on sns and 10.0 fF on senseh. The budgets in the wiring table
+of section 5 hold these nets at about their present wiring, so that the
+redraw of the core adds to the ledger only what it removes elsewhere.

@@ -296,15 +296,23 @@ finding. Rows that stay open name their item on signoff/pending.
      - The layout script places and routes by search, and the reset's end
        relies on its wiring
      - high
-     - Open: tracks and risers from explicit tables; the end of the reset set
-       by a device of the schematic
-     - core_layout_tables and schematic_reset_end on signoff/pending
+     - The reset's end is set by XMKIP at l = 0.8, a device of the
+       schematic: with the schematic alone the reset margin is at least
+       0.05 ns at every corner and no corner free-runs. Open: tracks and
+       risers from explicit tables
+     - make schematic-corners (doc/records/schematic_corners.rst); rows
+       reset_margin and reset_margin_mismatch; core_layout_tables on
+       signoff/pending
    * - 10
      - Quench and power have no margin, and sizing alone is exhausted
      - high
-     - Open: a structural change of the trip-to-gate path, with a quench
-       ledger and an energy table
-     - quench_budget and power_aim on signoff/pending
+     - M_Q's gate is pulled down by two devices in series, with the reset
+       gate and the pulse combined ahead of it (arm), and the sense load has
+       a ninth of its gate area. The quench at ss_hot went from 1.483 to
+       1.431 ns and the power at tt from 199.3 to 198.2 uW. Open: the
+       1.35 ns aim
+     - doc/budget.rst (time, energy and ledger); rows quench_margin and
+       quench_mismatch on signoff/pending; power_aim on signoff/pending
    * - 11
      - Calibration at ss_hot ends at code 1
      - medium
@@ -337,23 +345,29 @@ finding.
      - A reset ended on the anode's level makes the pulse at least 1.11 ns at
        ss_hot and the back-to-back cycle longer than the 150 Mcps period
      - high
-     - Open: the timed kill loop stays, lengthened by a device of the
-       schematic; the cycle is held at 6.45 ns at ss_hot
-     - schematic_reset_end and back_to_back_cycle on signoff/pending
+     - The timed kill loop stays, lengthened by XMKIP at l = 0.8. Open: the
+       cycle, which counts the loop armed only once M_Q is released (arm)
+       after the Schmitt has seen the anode low, is over 6.45 ns at ss_hot
+     - make schematic-corners; row back_to_back_cycle on signoff/pending
    * - 2
      - A lower sense trip meets the resting anode's spread and relatches the
        loop
      - high
-     - The trip stays within about 0.03 V of its present level; quench time
-       must come from the trip-to-gate path and the anode's capacitance
-     - quench_budget on signoff/pending
+     - The DC trip is unchanged: the new sense load carries its old current
+       within 3 % at every corner. The quench bench's trip, taken where sns
+       has switched, is lower by about 0.05 V because sns now falls faster
+     - quench bench figures sense_trip_v and trip_distance_v at every
+       corner
    * - 3
      - The layout repairs and a higher Schmitt threshold add quench time that
        nothing pays for
      - high
-     - Open: a quench ledger at ss_hot, and a Schmitt margin of three sigma
-       of its mismatch
-     - quench_ledger and schmitt_margin on signoff/pending
+     - The quench ledger at ss_hot is in doc/budget.rst. The Schmitt
+       threshold was left where it was, and its margin over the latch-off
+       level is at least eight sigma of its mismatch at every corner and
+       crossing
+     - doc/budget.rst section 6; make mismatch-record
+       (doc/records/mismatch.rst); row schmitt_margin
    * - 4
      - A short start during a search is cleared from the synchroniser, and a
        request left at the last trial finds the clock gate closed
@@ -369,9 +383,11 @@ finding.
      - The native sense device conducts at the resting anode, 11.98 uA from
        3.3 V at ff_hot
      - medium
-     - Open: the sense stage off once the loop is armed, at most 2 uA idle at
-       every corner
-     - idle_current on signoff/pending
+     - Open: three attempts on the native sense device (doc/failures.rst
+       11.9) either leave the idle current over 2 uA at ff_hot or move the
+       trip
+     - rows idle_core, idle_vdd and idle_vdd_logic; make mismatch-record
+       (sns_trip_distance_v at ff_hot)
 
 6. Clock edges of duiq_cal
 --------------------------

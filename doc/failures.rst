@@ -385,3 +385,76 @@ section 8 with the core extracted from its drawn layout (capacitance only).
    extracted core's quench pull the pulse length in opposite directions, so
    the pulse end and the anode's rest level after M_R turns off must be
    settled together.
+
+11. Quench path, power and idle current
+---------------------------------------
+
+11.1 Cascode on the sense node
+   A thick-oxide cascode (4 or 8 um, gate at vdd) between sns and the native
+   sense device was meant to take the native's drain and Miller capacitance
+   off sns. The native then ran at a lower drain voltage, and the quench on
+   the schematic with the extracted wiring added grew from 1.444 to 1.494 ns
+   at ss_hot. Dropped.
+
+11.2 Three-stack widened instead of restructured
+   XMQN2 and XMQN3 at 24 um took 50 ps off the quench at ss_hot, but loaded
+   rg_b and rst_n with 24 um more gate, 0.27 pJ a count more than the
+   two-stack of 11.3 for the same quench. Dropped in favour of 11.3.
+
+11.3 M_Q's gate behind three series devices
+   mq_g fell through senseh, rg_b and rst_n in series. The reset gate and the
+   reset pulse now meet ahead of the fast path in one complex gate
+   (arm = not((sch_intb and dly) or rst_d)), and mq_g = nand(senseh, arm) has
+   two devices in series. rg_b drives only drv1, so the reset gate shrank to
+   2 um devices.
+
+11.4 arm released M_Q into a tripped sense stage
+   The first arm took rst directly, so it rose as rst fell, before rst_n had
+   finished re-arming sns. On the schematic the pixel free-ran from power-up
+   at tt, ff_cold and ff_hot. Fixed: arm takes rst_d, an inverter of rst_n,
+   so M_Q is released only after rst_n, as the three-stack did, and XMHP
+   stays at 1 um.
+
+11.5 arm rose 1.2 to 2 ns after the pulse and lost photons at 150 Mcps
+   With XMAP1 at 1 um and XMAP2 and XMAP3 at 2 um in series, and sch_intb
+   falling through a 1 um XMGN0, arm rose up to 2 ns after rst fell at
+   ss_hot, and the function bench missed one or two of its eight photons
+   there. Fixed: XMAP1 and XMAP2 at 4 um and XMGN0 at 2 um. A version with
+   XMAN1 and XMAN2 at 1.5 um let arm fall so slowly that M_Q was still on
+   when M_R turned on (1.3 pJ a count more), so they stay at 3 um.
+
+11.6 Sense node loaded by the load's own channel
+   XMLOAD at 2.52/6 um put about 15 um2 of inverted channel on sns, the
+   largest capacitance on that node. At 0.84/2 um its current is within 3 %
+   of the old one at every corner (same DC trip), and the quench on the
+   extracted core fell from 1.462 to 1.410 ns at ss_hot.
+
+11.7 Power of 204.5 uW with the longer pulse and arm
+   With the reset ended by XMKIP (10.2) and arm in place, the power bench
+   gave 204.5 uW at tt, 20.0 pJ a count. The anode and sns now start each
+   count from about -0.04 and -0.4 V (10.4), and arm's gate added about
+   0.3 pJ. Fixed by 11.6, M_Q at 50 um (0.5 pJ less for 20 ps more quench),
+   XMAP3 and XMAN3 at 1 um and XMRDP at 0.42 um: 198.2 uW.
+
+11.8 Quench of 1.431 ns at ss_hot against 1.35 ns
+   The three attempts of 11.1, 11.2 and 11.3 with 11.6 bring the quench on
+   the extracted core from 1.483 to 1.431 ns at ss_hot. Of the 52 ps, the
+   anode's lower start after the longer pulse (10.4) takes back about 40 ps,
+   and M_Q at 50 um 20 ps. Not fixed: quench_margin and quench_mismatch stand
+   on signoff/pending with this figure.
+
+11.9 Idle current of the native sense device at ff_hot
+   At ff_hot the 20/0.9 um native carries 9.7 uA at the anode's +13 mV rest
+   (DC run of the device alone), and its subthreshold slope there is about
+   105 mV a decade, so with the DC trip 0.08 V above the rest the trip current
+   can be at most about six times the rest current. The load must carry more
+   than the rest current, so no load keeps the trip and cuts the idle current
+   below 2 uA. Attempts on the schematic with the extracted wiring added:
+   native at 24/1.0 um (quench +60 ps at ss_hot), 30/1.0 um (+36 ps) and
+   28/1.1 um (+95 ps); a DC run at 20/1.5 um gives 0.89 uA at ff_hot but a
+   trip 0.12 V higher at every corner. Since the reset now ends with the
+   anode kicked to about -0.045 V (10.4), the core alone draws 4.6 uA at
+   ff_hot 20 ns after the power-up event (30 draws, make mismatch-record),
+   where it drew 11.9 uA. The anode drifts back towards its leakage level
+   over a long idle, which was not simulated. Not fixed: idle_core and
+   idle_vdd stand on signoff/pending at ff_hot with their figures.

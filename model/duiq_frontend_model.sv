@@ -297,6 +297,11 @@ module duiq_frontend_model (
             rst = 1'b0;
             rst_fall_at = NEVER;
             waiting_reset = 1'b0;
+
+            // M_R's channel charge leaves a quiet anode at its rest level,
+            // below ground, as it turns off
+            if (spad_a < LATCH_A)
+                anode_v = REST_V;
         end
 
         // Count output

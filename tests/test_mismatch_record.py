@@ -144,8 +144,8 @@ def test_committed_replica_matches_the_core():
 
 def test_replica_of_another_width_fails():
     deck = (ROOT / mismatch_record.DECK).read_text()
-    changed = deck.replace("XMSP out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 ",
-                           "XMSP out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 ")
+    changed = deck.replace("XMSP out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 ",
+                           "XMSP out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 ")
     assert changed != deck
     with pytest.raises(RecordError, match="XMSP"):
         mismatch_record.check_replica((ROOT / mismatch_record.SCHEMATIC).read_text(), changed)

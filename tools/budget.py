@@ -29,6 +29,8 @@ DOC = ROOT / "doc" / "records"
 CORNERS = ("tt", "ss_hot")
 PARALLEL_RUNS = 2
 WIRING_NETS = ("anode", "mq_g", "sns", "senseh")
+# Extracted wiring that the quench ledger allows each net, in fF
+WIRING_BUDGET_FF = {"anode": 20.0, "mq_g": 12.5, "sns": 11.0, "senseh": 10.5}
 LATCH_UA = 100.0
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -174,7 +176,11 @@ def simulate(run, work):
     folder = work / run.key
     done = subprocess.run(run.command(folder.relative_to(ROOT)), cwd=ROOT, capture_output=True, text=True)
     (work / f"{run.key}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    # signoff sim also exits non-zero when a row on the bench misses its limit,
+    # which is no fault of the run; any other complaint is.
+    rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
+    broken = [line for line in rows if ", missed " not in line and ", met " not in line]
+    if done.returncode != 0 and (broken or not rows):
         raise BudgetError(f"{run.key}: signoff sim failed (exit {done.returncode}), see {run.key}.log")
     logs = sorted(folder.glob(f"spec/{run.bench}/*/run.log"))
     if len(logs) != 1:
@@ -440,7 +446,9 @@ def static_table(runs, corners, totals):
 def wiring_table(wiring):
     lines = ["The wiring capacitance of a net is the sum of the extracted capacitors on it, to every other",
              "net and to the rails, read from the extracted netlist, in fF.", ""]
-    return lines + rst_table(["net", "wiring (fF)"], [[net, f"{wiring[net]:.1f}"] for net in WIRING_NETS])
+    rows = [[net, f"{wiring[net]:.1f}", f"{WIRING_BUDGET_FF[net]:.1f}",
+             "within" if wiring[net] <= WIRING_BUDGET_FF[net] else "over"] for net in WIRING_NETS]
+    return lines + rst_table(["net", "wiring (fF)", "budget (fF)", "status"], rows)
 
 
 # ==============================================================================

@@ -8,6 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from crossings import CROSSINGS, configuration
 from records import CORNERS, FAILED, Figure, Record, cell, paragraph, parse_figures
 from spicerun import rst_table
 
@@ -17,6 +18,11 @@ WORK = ROOT / "build" / "schematic_corners"
 DOC = ROOT / "doc" / "records" / "schematic_corners.rst"
 COMMAND = "make schematic-corners"
 PARALLEL_RUNS = 2
+
+# The crossings of the supply and temperature ranges, which no locked corner
+# covers, run through a scratch configuration that adds them as corners.
+CROSSING_NAMES = ("ss_cold_high", "ff_hot_low")
+SCRATCH = WORK / "crossings.toml"
 
 # The reset and phase benches print these values when a run is void (a pixel
 # not at rest before the photon, or a measure that found nothing).
@@ -64,18 +70,24 @@ LIMITS = {
 # Runs
 # ==============================================================================
 
-def run(bench, corner):
-    """One bench at one corner on the core's schematic. Returns its figures,
-    each failed when the run or its measure failed."""
+def places():
+    """The locked corners' names, then the crossings'."""
+    return [corner.name for corner in CORNERS] + list(CROSSING_NAMES)
+
+
+def run(bench, place):
+    """One bench at one corner or crossing on the core's schematic. Returns
+    its figures, each failed when the run or its measure failed."""
     record = BENCHES[bench]
-    out = WORK / f"{bench}_{corner.name}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner.name, "--schematic",
+    out = WORK / f"{bench}_{place}"
+    config = str(SCRATCH.relative_to(ROOT)) if place in CROSSING_NAMES else CONFIG
+    command = ["signoff", "sim", config, bench, "--corner", place, "--schematic",
                "-j", "1", "--out", str(out.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / f"{bench}_{corner.name}.log").write_text(result.stdout)
-    log = out / "spec" / bench / corner.name / "run.log"
+    (WORK / f"{bench}_{place}.log").write_text(result.stdout)
+    log = out / "spec" / bench / place / "run.log"
     if not log.exists():
         return {figure.name: FAILED for figure in record.figures}
     figures = parse_figures(log.read_text(), record)
@@ -86,12 +98,14 @@ def run(bench, corner):
 
 
 def run_all():
-    jobs = [(bench, corner) for corner in CORNERS for bench in BENCHES]
+    WORK.mkdir(parents=True, exist_ok=True)
+    SCRATCH.write_text(configuration([crossing for crossing in CROSSINGS if crossing["name"] in CROSSING_NAMES]))
+    jobs = [(bench, place) for place in places() for bench in BENCHES]
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         figures = list(pool.map(lambda job: run(*job), jobs))
-    results = {corner.name: {} for corner in CORNERS}
-    for (bench, corner), found in zip(jobs, figures):
-        results[corner.name].update(found)
+    results = {place: {} for place in places()}
+    for (bench, place), found in zip(jobs, figures):
+        results[place].update(found)
     return results
 
 
@@ -149,8 +163,11 @@ def render(results, state):
         *paragraph(
             f"Every figure comes from the schematic, simulated in ngspice by "
             f"``signoff sim {CONFIG} BENCH --corner CORNER --schematic`` for the "
-            "quench, reset and phase benches at the five corners, two runs at a "
-            "time. No extracted layout and no mismatch draw is included. The "
+            "quench, reset and phase benches at the five corners, and at the "
+            "crossings ss_cold_high (ss, -20 C, 3.63 V and 1.62 V) and ff_hot_low "
+            "(ff, 85 C, 2.97 V and 1.62 V) through a scratch configuration that "
+            "adds them as corners, two runs at a time. No extracted layout "
+            "and no mismatch draw is included. The "
             "resting anode is read on the quench bench just before its photon, "
             "after the reset that ends the power-up event. The reset bench voids "
             "its figures when the anode is not at rest before the photon."),
@@ -159,7 +176,8 @@ def render(results, state):
         "----------",
         "",
         *paragraph(
-            "The following table gives the figures at each corner. The limits "
+            "The following table gives the figures at each corner and crossing. "
+            "The limits "
             "are a resting anode within 0.1 V of ground, a reset margin of at "
             "least 0.05 ns and no phase errors. A run or measure that failed is "
             "written as failed."),
@@ -167,10 +185,10 @@ def render(results, state):
     ]
     header = ["corner"] + [title for _, _, title, _ in COLUMNS]
     rows = []
-    for corner in CORNERS:
-        row = [corner.name]
+    for place in places():
+        row = [place]
         for _, name, _, form in COLUMNS:
-            value = results[corner.name][name]
+            value = results[place][name]
             row.append(cell(value) if value == FAILED else form.format(value))
         rows.append(row)
     lines += rst_table(header, rows)
@@ -178,11 +196,11 @@ def render(results, state):
     if failed:
         lines += [*paragraph(f"{len(failed)} figures failed: {', '.join(failed)}."), ""]
     else:
-        lines += ["Every measure ran at every corner.", ""]
+        lines += ["Every measure ran at every corner and crossing.", ""]
     if missed:
         lines += [*paragraph(f"Limits missed: {', '.join(missed)}."), ""]
     else:
-        lines += ["Every limit is met at every corner.", ""]
+        lines += ["Every limit is met at every corner and crossing.", ""]
     return "\n".join(lines), failed
 
 
