@@ -85,8 +85,10 @@ flow-netlist:
 # ------------------------------------------------------------------------------
 # Runs, tests and sign-off
 # ------------------------------------------------------------------------------
+# A row that misses at tt still leaves its waves to plot; without waves the
+# plot script fails.
 run: all
-	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	$(SIGNOFF) sim $(CONFIG) function --corner tt || true
 	$(PYTHON) tools/plot_waves.py build/signoff/duiq.sim.function/spec/function/tt/function_waves.txt build/function_tt.png
 
 test: all

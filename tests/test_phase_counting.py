@@ -17,6 +17,8 @@ COUNTS = [(42, 3.5), (67, 3.5), (92, 3.5), (117, 3.5), (122, 3.5), (142, 3.5), (
 CAL_RISES = [191.1, 243.1]
 CAL33_RISES = [191.6, 243.6]
 SCH_FALLS = [192.4, 242.8]
+# rst high around the second avalanche of the reset-pulse case
+RST_PULSES = [(119.5, 1.0)]
 
 
 def pulses(edges, high, ramp=0.05):
@@ -43,11 +45,12 @@ def counting_section():
 
 
 def run(tmp_path, onsets=ONSETS, counts=COUNTS, cal_rises=CAL_RISES, cal33_rises=CAL33_RISES,
-        sch_falls=SCH_FALLS, anode=0.0):
+        sch_falls=SCH_FALLS, anode=0.0, rst_pulses=RST_PULSES):
     deck = f"""phase counting test
 .subckt pixel_signals
 Vsch   sch   0 {falling(sch_falls, 3.3)}
 Vcal33 cal33 0 {pulses([(rise, 20) for rise in cal33_rises], 3.3)}
+Vrst   rst   0 {pulses(rst_pulses, 3.3)}
 .ends pixel_signals
 Xpixel pixel_signals
 Vanode anode     0 {anode}
@@ -114,10 +117,16 @@ def test_missing_cal_edge_fails(tmp_path):
 def test_missing_avalanche_in_a_pair(tmp_path, missing):
     onsets = [onset for onset in ONSETS if onset != (120, 146)[missing]]
     figures = run(tmp_path, onsets=onsets)
-    assert figures["phase_extra"] == 1 and figures["phase_errors"] == 1
+    # Without its second avalanche the reset-pulse case also tests nothing
+    misplaced = 1 if missing == 0 else 0
+    assert figures["phase_extra"] == 1 and figures["phase_errors"] == 1 + misplaced
 
 
 def test_case_without_avalanche_fails(tmp_path):
     figures = run(tmp_path, onsets=[onset for onset in ONSETS if onset != 65],
                   counts=[pulse for pulse in COUNTS if pulse[0] != 67])
     assert figures["phase_errors"] == 1 and figures["phase_missed"] == 0
+
+
+def test_reset_case_outside_the_pulse_fails(tmp_path):
+    assert run(tmp_path, rst_pulses=[(125, 1.0)])["phase_errors"] == 1

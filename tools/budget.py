@@ -18,6 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+from crossings import source_state  # noqa: E402
 from spicerun import rst_table  # noqa: E402
 
 CONFIG = "signoff/duiq.toml"
@@ -455,17 +456,8 @@ def wiring_table(wiring):
 # Document
 # ==============================================================================
 
-def git(*words):
-    done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BudgetError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
-def source_state():
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    changed = sorted(line[3:] for line in git("status", "--porcelain", "--untracked-files=all").splitlines()
-                     if not line[3:].startswith("build/"))
+def state_text():
+    commit, changed = source_state(ROOT)
     if changed:
         return f"the working tree of commit {commit}, with local changes to {', '.join(changed)}"
     return f"commit {commit}"
@@ -513,7 +505,7 @@ def main():
         runs = list(pool.map(lambda run: simulate(run, work), runs))
     check(runs)
 
-    text = document(arguments.label, runs, corners, codes, wiring, source_state())
+    text = document(arguments.label, runs, corners, codes, wiring, state_text())
     path = DOC / f"budget_{arguments.label}.rst"
     path.write_text(text)
     print(f"wrote {path.relative_to(ROOT)}")

@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from crossings import CROSSINGS, configuration
+from crossings import CROSSINGS, configuration, source_state
 from records import CORNERS, FAILED, Figure, Record, cell, paragraph, parse_figures
 from spicerun import rst_table
 
@@ -28,9 +28,6 @@ SCRATCH = WORK / "crossings.toml"
 # not at rest before the photon, or a measure that found nothing).
 VOID = 999
 
-SOURCES = ("design", "layout", "signoff/duiq.toml", "bench/quench.spice", "bench/reset.spice",
-           "bench/phase.spice", "bench/pixel_static.spice", "bench/spad.spice",
-           "bench/schmitt_reference.spice", "bench/schmitt_reference.control")
 
 # ------------------------------------------------------------------------------
 # Benches and columns
@@ -113,16 +110,8 @@ def run_all():
 # Record
 # ==============================================================================
 
-def git(*words):
-    done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
-def source_state():
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", *SOURCES).splitlines())
+def state_text():
+    commit, changed = source_state(ROOT)
     if changed:
         return f"the working tree of commit {commit}, with local changes to {', '.join(changed)}"
     return f"commit {commit}"
@@ -205,7 +194,7 @@ def render(results, state):
 
 
 def main():
-    state = source_state()
+    state = state_text()
     results = run_all()
     text, failed = render(results, state)
     DOC.parent.mkdir(parents=True, exist_ok=True)
