@@ -458,3 +458,12 @@ section 8 with the core extracted from its drawn layout (capacitance only).
    where it drew 11.9 uA. The anode drifts back towards its leakage level
    over a long idle, which was not simulated. Not fixed: idle_core and
    idle_vdd stand on signoff/pending at ff_hot with their figures.
+
+11.10 Calibration offset of -0.054 ns at ff_hot
+   After the core's changes the calfront bench's signed offset (launch path
+   less Schmitt path, ending at sch_int) was -0.054 ns at ff_hot against the
+   0.05 ns budget (.ci/run of 4861b0c), because the Schmitt path from the
+   faster anode grew by about 12 ps there. Fixed: the launch flop's output
+   nfet (XMNLOUT in duiq_calfront) at 0.45 um instead of 0.5 um, which gives
+   -0.037 to +0.038 ns over the corners. At 0.5/0.6 um the offset reached
+   +0.065 ns at ss_cold.

@@ -127,11 +127,16 @@ with the SPAD model and bench stand-ins for the mux and hold-off line).
 |---|---|---|---|---|---|---|---|
 | core_quench (ns) | at most 1.5 | 1.299 | 1.432 | 1.471 | 1.154 | 1.118 | met on the extracted layout |
 
-The core's schematic alone, without the wiring, ends the reset pulse with the
-anode near the sense trip: with `signoff sim --schematic` the quench bench's
-anode rests at 0.075 to 0.19 V at four corners and the pixel free-runs from
-power-up at ff_hot (doc/failures.rst, 8.10). The rows are judged on the
-extracted core, and the item stands in signoff/pending.
+The core's schematic alone, without the wiring, ends the reset pulse by
+design: XMKIP at l = 0.8 um lengthens the kill loop, so that with `signoff sim
+--schematic` the reset margin is 0.070 to 0.178 ns, the anode rests within
+0.04 V of ground and no phase error occurs at every corner and at the two
+crossings ss_cold_high and ff_hot_low (`make schematic-corners`,
+doc/records/schematic_corners.rst, commit 3fc7091). Where the quench time goes
+and where the energy of a count goes, before and after the changes that
+brought this, is in doc/budget.rst; the core's mismatch over 30 draws at every
+corner and at two crossings is in doc/records/mismatch.rst (`make
+mismatch-record`).
 
 ![duiq_core layout](doc/duiq_core_layout.png)
 
@@ -166,6 +171,9 @@ generated file into doc/, failures included.
 | `make layout-png` | doc/duiq_core_layout.png |
 | `make drift` | doc/records/drift.rst and drift.csv, hold-off drift after calibration on transistors |
 | `make model-records` | doc/records/model_*.csv, the model fitted at every corner: hold-off against code, count rate under Poisson light, drift curves |
+| `make budget LABEL=after` | doc/records/budget_after.rst, where the quench time, the hold-off and the energy of a count go at tt and ss_hot (doc/budget.rst) |
+| `make schematic-corners` | doc/records/schematic_corners.rst, the reset end, resting anode and phase errors with the core's schematic alone |
+| `make mismatch-record` | doc/records/mismatch.rst, the core alone over 30 mismatch draws at every corner and two crossings |
 | `make plots` | the datasheet's plots in doc/ |
 | `make tables` | gm/ID and delay tables in build/tables/ |
 
