@@ -98,31 +98,31 @@ The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold and ss_hot (2.97 V, 1.62 V,
 
 The following table gives every row of the specification with its limit and its
 figure at each corner, from ``signoff run signoff/duiq.toml`` in the .ci/run of
-commit 83002af on a clean clone. The front end figures are taken with duiq_core
+commit 1cf939e on a clean clone. The front end figures are taken with duiq_core
 extracted from its layout (marked extracted), the model row from the model
 bench, the logic rows from Icarus and the flow rows from the routed netlist.
 
-==========================  =============  =======  =======  =======  =======  =======  =========
-row                         limit          tt       ss_cold  ss_hot   ff_cold  ff_hot   source
-==========================  =============  =======  =======  =======  =======  =======  =========
-quench time (ns)            at most 1.5    1.303    1.438    1.483    1.156    1.121    extracted
-avalanche at reset (uA)     at most 10     0        0        0        0        0        extracted
-reset time (ns)             at most 1.0    0.350    0.358    0.454    0.286    0.359    extracted
-hold-off (ns)               3.6 to 4.4     4.103    4.002    4.070    4.098    4.163    extracted
-count rate (Mcps)           at least 150   223.8    198.5    169.1    282.2    244.6    extracted
-count rate, stretch (Mcps)  at least 200   223.8    198.5    169.1    282.2    244.6    extracted
-power (uW)                  at most 200    199.26                                       extracted
-function, typical (errors)  0              0                                            extracted
-function, corners (errors)  0              0        0        0        0        0        extracted
-model agreement (%)         at most 5      0.125                                        model
-logic bench (failures)      0              0                                            model
-logic reset (unknowns)      0              0                                            Icarus
-flow setup slack (ns)       at least 0     0.059                                        routed
-flow hold slack (ns)        at least 0     0.186                                        routed
-route violations            0              0                                            routed
-==========================  =============  =======  =======  =======  =======  =======  =========
+==========================  ============  ======  =======  ======  =======  ======  =========
+row                         limit         tt      ss_cold  ss_hot  ff_cold  ff_hot  source
+==========================  ============  ======  =======  ======  =======  ======  =========
+quench time (ns)            at most 1.5   1.265   1.387    1.431   1.129    1.144   extracted
+avalanche at reset (uA)     at most 10    0       0        0       0        0       extracted
+reset time (ns)             at most 1.0   0.357   0.363    0.463   0.293    0.371   extracted
+hold-off (ns)               3.6 to 4.4    4.107   3.993    4.052   4.093    4.154   extracted
+count rate (Mcps)           at least 150  228.3   202.3    171.5   289.6    247.7   extracted
+count rate, stretch (Mcps)  at least 200  228.3   202.3    171.5   289.6    247.7   extracted
+power (uW)                  at most 200   198.24                                    extracted
+function, typical (errors)  0             0                                         extracted
+function, corners (errors)  0             0       0        0       0        0       extracted
+model agreement (%)         at most 5     0.141                                     model
+logic bench (failures)      0             0                                         model
+logic reset (unknowns)      0             0                                         Icarus
+flow setup slack (ns)       at least 0    0.059                                     routed
+flow hold slack (ns)        at least 0    0.186                                     routed
+route violations            0             0                                         routed
+==========================  ============  ======  =======  ======  =======  ======  =========
 
-The stretch count rate is missed at ss_hot (169.1 Mcps against 200), and gates
+The stretch count rate is missed at ss_hot (171.5 Mcps against 200), and gates
 nothing. Every other row is met. The following table gives the hold-off after
 calibration over ten fixed-seed mismatch samples at each corner, from the same
 run (limit 3.6 to 4.4 ns).
@@ -130,35 +130,46 @@ run (limit 3.6 to 4.4 ns).
 =========  ===========  ============
 corner     lowest (ns)  highest (ns)
 =========  ===========  ============
-tt         4.088        4.131
-ss_cold    3.990        4.087
-ss_hot     4.053        4.132
-ff_cold    4.089        4.120
-ff_hot     4.133        4.166
+tt         4.074        4.119
+ss_cold    3.989        4.077
+ss_hot     4.035        4.151
+ff_cold    4.085        4.106
+ff_hot     4.127        4.164
 =========  ===========  ============
 
 The following table gives the budgets of the blocks from the same run.
 
-==========================  =============  =======  =======  =======  =======  =======
-row                         limit          tt       ss_cold  ss_hot   ff_cold  ff_hot
-==========================  =============  =======  =======  =======  =======  =======
-resting anode (V)           at most 0.1    0.005    0.020    0.010    0.004    0.016
-calfront offset (ns)        -0.05 to 0.05  -0.018   +0.036   -0.008   -0.017   -0.042
-hold-off at code 0 (ns)     at most 2.5                      3.999
-hold-off at code 127 (ns)   at least 4.25                             5.384
-trim read-back (bits)       0              0        0        0        0        0
-phase errors                0              0        0        0        0        0
-reset pulse (ns)            at most 0.7    0.480    0.538    0.654    0.370    0.451
-reset margin (ns)           at least 0.05  0.130    0.180    0.200    0.084    0.092
-model code (codes)          at most 1      0
-==========================  =============  =======  =======  =======  =======  =======
+===========================  =============  ======  =======  ==============  ==============  ======
+row                          limit          tt      ss_cold  ss_hot          ff_cold         ff_hot
+===========================  =============  ======  =======  ==============  ==============  ======
+resting anode (V)            at most 0.1    0.046   0.044    0.045           0.041           0.040
+calfront offset (ns)         -0.05 to 0.05  -0.017  0.038    -0.003          -0.015          -0.037
+hold-off at code 0 (ns)      at most 2.5                     3.897
+hold-off at code 127 (ns)    at least 4.25                                   5.302
+trim read-back (bits)        0              0       0        0               0               0
+phase errors                 0              0       0        0               0               0
+back-to-back cycle (ns)      at most 6.45                    7.564
+reset margin (ns)            at least 0.05  0.251   0.318    0.373           0.162           0.195
+reset margin, 30 draws (ns)  at least 0.05                                   0.161 to 0.165
+quench margin (ns)           at most 1.35   1.265   1.387    1.431           1.129           1.144
+quench, 30 draws (ns)        at most 1.35                    1.420 to 1.435
+Schmitt margin, 3 sigma (V)  at least 0                      0.115 to 0.169
+core idle, 3.3 V (uA)        at most 2      0.34    0.02     0.81            0.19            4.59
+pixel idle, 3.3 V (uA)       at most 2      0.35    0.02     0.85            0.20            5.07
+pixel idle, 1.8 V (uA)       at most 2      1.78    1.56     1.62            1.96            2.78
+model code (codes)           at most 1      0
+===========================  =============  ======  =======  ==============  ==============  ======
 
 The hold-off at code 0 misses its budget at ss_hot, so the shortest code cannot
-reach the stretch dead time there. The item stands in signoff/pending with its
-analysis in doc/failures.rst. The calfront offset is taken on the calfront
+reach the stretch dead time there. The back-to-back cycle, the quench margin of
+1.35 ns and the idle current at ff_hot miss too. Each stands in signoff/pending
+with its analysis in doc/failures.rst. The quench and reset margins under
+mismatch and the Schmitt margin are taken on the core alone
+(bench/core_mismatch.spice); doc/budget.rst gives where the quench time and
+the energy of a count go. The calfront offset is taken on the calfront
 bench, whose sample flop reads a replica of the rst driver and load; the
 offset on the pixel's own rst net, which sets where calibration lands, is
--0.132 ns at tt (model bench, section 7). The model code row is the difference
+-0.128 ns at tt (model bench, section 7). The model code row is the difference
 between the model's calibrated code and the transistor pixel's.
 
 .. image:: function_tt.png
@@ -177,8 +188,8 @@ sample flop reads rst on the rising edge after that, and duiq_cal reads early
 into the trim code one cycle later. The bit is kept when rst was already high,
 so the search ends on the longest code whose hold-off is shorter than the
 period less the calibration offset. With the offset measured on the pixel at
-tt (-0.132 ns, section 7), the calibrated hold-off at tt lies within one step
-below 4.132 ns, so above the 4.0 ns target. start is asynchronous
+tt (-0.128 ns, section 7), the calibrated hold-off at tt lies within one step
+below 4.128 ns, so above the 4.0 ns target. start is asynchronous
 and must stay high for two periods. done is set within 24 periods of a start
 edge from idle, and within 26 periods of the last start edge when start is
 asserted again during a search, which restarts the search at the next trial
@@ -223,13 +234,13 @@ bench of the run of section 4.
 ==========================================  ==========
 part                                        value
 ==========================================  ==========
-total from 3.3 V and 1.8 V (uW)             199.26
-from 3.3 V (uW)                             195.60
+total from 3.3 V and 1.8 V (uW)             198.24
+from 3.3 V (uW)                             194.58
 from 1.8 V (uW)                             3.66
 idle, 1.8 V (uW)                            3.21
 routed duiq_cal idle, part of 1.8 V (uW)    0.097
-idle current from 3.3 V (uA)                0.96
-energy a count (pJ)                         19.3
+idle current from 3.3 V (uA)                0.35
+energy a count (pJ)                         19.39
 ==========================================  ==========
 
 The anode recharge through M_Q costs about half of the energy a count.
@@ -268,7 +279,7 @@ the model against the 250 MHz clock in Icarus, and then simulates the
 transistor pixel at the code that the model chose. It also runs the transistor
 pixel through its own calibration (bench/calibrated_code.spice). The following
 table gives the model bench at each corner (``make model-records`` from commit
-be8c858, doc/records/model_fits.csv). Only the tt figures are rows of the
+7c0bef9, doc/records/model_fits.csv). Only the tt figures are rows of the
 specification and of the project (model_agreement and model_code).
 
 =======  =====  ==========  =============  ==============  =========  ==========  ===========
@@ -276,15 +287,15 @@ corner   model  transistor  pixel offset   model           model      transistor
          code   code        (ns)           hold-off (ns)   dead time  dead time   error (%)
                                                            (ns)       (ns)
 =======  =====  ==========  =============  ==============  =========  ==========  ===========
-tt       27     27          -0.132         4.102           5.756      5.763       0.125
-ss_cold  10     10          -0.076         4.006           5.802      5.805       0.051
-ss_hot   1      1           -0.159         4.082           6.018      6.019       0.012
-ff_cold  76     76          -0.115         4.094           5.534      5.545       0.193
-ff_hot   50     50          -0.176         4.160           5.636      5.650       0.238
+tt       29     29          -0.128         4.106           5.728      5.736       0.141
+ss_cold  11     11          -0.067         3.996           5.748      5.751       0.049
+ss_hot   2      2           -0.145         4.064           5.958      5.957       0.025
+ff_cold  79     79          -0.105         4.086           5.506      5.521       0.266
+ff_hot   53     53          -0.166         4.148           5.666      5.676       0.177
 =======  =====  ==========  =============  ==============  =========  ==========  ===========
 
-The model's hold-off at code 0 at ss_hot (3.998 ns) and at code 127 at ff_cold
-(5.374 ns) can be set beside the range bench's 3.999 and 5.384 ns on
+The model's hold-off at code 0 at ss_hot (3.896 ns) and at code 127 at ff_cold
+(5.290 ns) can be set beside the range bench's 3.897 and 5.302 ns on
 transistors, which the fit does not read. A net slip in the hold-off line
 (tests/faults/holdoff_bank_gate.patch, the 64-unit bank switched by trim5) is
 a planted fault of signoff/duiq.toml. On a patched copy the model's dead time
@@ -314,8 +325,8 @@ The plot above gives the model's count rate against the incident photon rate
 under Poisson light (2000 photons a point, seed 1) at tt and ss_hot after
 calibration, with the non-paralysable curve for the model's dead time beside
 it (doc/records/model_count_rate.csv). At 150 Mcps of Poisson light the model
-counts 81.7 Mcps at tt and 80.1 Mcps at ss_hot, and at 500 Mcps 132.1 and
-128.4 Mcps, 2 to 3 % above the non-paralysable curve. A photon that lands while
+counts 81.8 Mcps at tt and 80.7 Mcps at ss_hot, and at 500 Mcps 132.3 and
+129.6 Mcps, 2 to 3 % above the non-paralysable curve. A photon that lands while
 rst is high is held by M_R and counted when rst falls, so the pixel is blind
 for less than its dead time.
 

@@ -55,10 +55,7 @@ following table lists the ports of the front end.
 
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit 83002af on a clean clone. Later commits changed documents, plots, a
-plot title, the pending list and one code check in tools/model_bench.py; the
-.ci/run of 020a317 on a clean clone gave every figure of signoff/duiq.toml
-unchanged, in 26.5 minutes.
+of commit 1cf939e on a clean clone (28.6 minutes on 8 cores).
 Every bench simulates duiq_core extracted from its drawn layout (capacitance
 only) and the other blocks from their schematics, so every figure here is of
 the extracted core. Corners are tt (3.3 V, 1.8 V, 27 C),
@@ -67,65 +64,79 @@ ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| quench_time (ns) | at most 1.5 | 1.303 | 1.438 | 1.483 | 1.156 | 1.121 | met |
+| quench_time (ns) | at most 1.5 | 1.265 | 1.387 | 1.431 | 1.129 | 1.144 | met |
 | avalanche_at_reset (uA) | at most 10 | 0 | 0 | 0 | 0 | 0 | met |
-| reset_time (ns) | at most 1.0 | 0.350 | 0.357 | 0.454 | 0.286 | 0.359 | met |
-| holdoff (ns) | 3.6 to 4.4 | 4.103 | 4.002 | 4.070 | 4.098 | 4.163 | met |
-| holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.088 to 4.131 | 3.990 to 4.087 | 4.053 to 4.132 | 4.089 to 4.120 | 4.133 to 4.166 | met |
-| count_rate (Mcps) | at least 150 | 223.8 | 198.5 | 169.1 | 282.2 | 244.6 | met |
-| count_rate_stretch (Mcps) | at least 200 | 223.8 | 198.5 | 169.1 | 282.2 | 244.6 | missed at ss_hot (stretch) |
-| power (uW) | at most 200 | 199.26 |  |  |  |  | met |
+| reset_time (ns) | at most 1.0 | 0.357 | 0.363 | 0.463 | 0.293 | 0.371 | met |
+| holdoff (ns) | 3.6 to 4.4 | 4.107 | 3.993 | 4.052 | 4.093 | 4.154 | met |
+| holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.074 to 4.119 | 3.989 to 4.077 | 4.035 to 4.151 | 4.085 to 4.106 | 4.127 to 4.164 | met |
+| count_rate (Mcps) | at least 150 | 228.3 | 202.3 | 171.5 | 289.6 | 247.7 | met |
+| count_rate_stretch (Mcps) | at least 200 | 228.3 | 202.3 | 171.5 | 289.6 | 247.7 | missed at ss_hot (stretch) |
+| power (uW) | at most 200 | 198.24 |  |  |  |  | met |
 | function_typical (errors) | 0 | 0 |  |  |  |  | met |
 | function_corners (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model_agreement (%) | at most 5 | 0.125 | | | | | met |
-| logic_bench (failures) | 0 | 0 | | | | | met |
-| logic_reset (unknowns) | 0 | 0 | | | | | met |
-| flow_setup_slack (ns) | at least 0 | 0.059 | | | | | met |
-| flow_hold_slack (ns) | at least 0 | 0.186 | | | | | met |
-| flow_route_violations | 0 | 0 | | | | | met |
+| model_agreement (%) | at most 5 | 0.141 |  |  |  |  | met |
+| logic_bench (failures) | 0 | 0 |  |  |  |  | met |
+| logic_reset (unknowns) | 0 | 0 |  |  |  |  | met |
+| flow_setup_slack (ns) | at least 0 | 0.059 |  |  |  |  | met |
+| flow_hold_slack (ns) | at least 0 | 0.186 |  |  |  |  | met |
+| flow_route_violations | 0 | 0 |  |  |  |  | met |
 
 The project adds rows of its own for the budgets of the architecture. The
-following table gives them from the same run.
+following table gives them from the same run. The reset margin under mismatch
+is taken on the core alone (bench/core_mismatch.spice) at ff_cold, its worst
+corner, and the quench under mismatch and the Schmitt margin at ss_hot; the
+Schmitt margin row gives the mean less and plus three sigma of the upper
+threshold over the 2.19 V latch-off level.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| resting_anode (V) | at most 0.1 | 0.005 | 0.020 | 0.010 | 0.004 | 0.016 | met |
-| calfront_offset (ns) | -0.05 to 0.05 | -0.018 | 0.036 | -0.008 | -0.017 | -0.042 | met |
-| holdoff_code0 (ns) | at most 2.5 |  |  | 3.999 |  |  | missed, pending |
-| holdoff_code127 (ns) | at least 4.25 |  |  |  | 5.384 |  | met |
+| resting_anode (V) | at most 0.1 | 0.046 | 0.044 | 0.045 | 0.041 | 0.040 | met |
+| calfront_offset (ns) | -0.05 to 0.05 | -0.017 | 0.038 | -0.003 | -0.015 | -0.037 | met |
+| holdoff_code0 (ns) | at most 2.5 |  |  | 3.897 |  |  | missed, pending |
+| holdoff_code127 (ns) | at least 4.25 |  |  |  | 5.302 |  | met |
 | readback_errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | phase_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| reset_pulse (ns) | at most 0.7 | 0.480 | 0.538 | 0.654 | 0.370 | 0.451 | met |
-| reset_margin (ns) | at least 0.05 | 0.130 | 0.180 | 0.200 | 0.084 | 0.092 | met |
-| model_code (codes) | at most 1 | 0 | | | | | met |
+| back_to_back_cycle (ns) | at most 6.45 |  |  | 7.564 |  |  | missed, pending |
+| reset_margin (ns) | at least 0.05 | 0.251 | 0.318 | 0.373 | 0.162 | 0.195 | met |
+| reset_margin_mismatch (ns), 30 samples | at least 0.05 |  |  |  | 0.161 to 0.165 |  | met |
+| quench_margin (ns) | at most 1.35 | 1.265 | 1.387 | 1.431 | 1.129 | 1.144 | missed at ss_cold and ss_hot, pending |
+| quench_mismatch (ns), 30 samples | at most 1.35 |  |  | 1.420 to 1.435 |  |  | missed, pending |
+| schmitt_margin (V), 30 samples, 3 sigma | at least 0 |  |  | 0.115 to 0.169 |  |  | met |
+| idle_core (uA) | at most 2 | 0.34 | 0.02 | 0.81 | 0.19 | 4.59 | missed at ff_hot, pending |
+| idle_vdd (uA) | at most 2 | 0.35 | 0.02 | 0.85 | 0.20 | 5.07 | missed at ff_hot, pending |
+| idle_vdd_logic (uA) | at most 2 | 1.78 | 1.56 | 1.62 | 1.96 | 2.78 | missed at ff_hot, pending |
+| model_code (codes) | at most 1 | 0 |  |  |  |  | met |
 
-The calibrated code was 27 at tt, 10 at ss_cold, 1 at ss_hot, 76 at ff_cold
-and 50 at ff_hot (function bench). At tt the power bench gave an idle current
-of 0.96 uA from 3.3 V and 19.3 pJ a count, with 3.66 uW from 1.8 V, of which
+The calibrated code was 29 at tt, 11 at ss_cold, 2 at ss_hot, 79 at ff_cold
+and 53 at ff_hot (function bench). At tt the power bench gave an idle current
+of 0.35 uA from 3.3 V and 19.39 pJ a count, with 3.66 uW from 1.8 V, of which
 3.21 uW is drawn between photons by the clock gate, the shifters and the
 routed duiq_cal (0.097 uW of it). The power bench runs the pixel with
 duiq_cal co-simulated, and the routed netlist of duiq_cal at transistor level,
 reset and then idle with its clock gated, in a short deck of its own; it adds
-the two figures, so the logic's own current is part of the row. signoff's own table labels every
-figure of this configuration 'met on the schematic', while its notes list
-duiq_core apart from the cells simulated from their SPICE netlists; the
-quench time of 1.483 ns at ss_hot is the extracted core's (the schematic core
-gives 1.043 ns there, from a higher resting anode).
-The crossings of the supply, temperature and passive ranges are recorded in
-doc/crossings.rst (extracted core, commit 4b8f06b): every row was met there
-except holdoff_code0, and the Schmitt upper threshold is 2.26 V at the fast,
-hot, low-supply crossing, 0.07 V above the latch-off level.
+the two figures, so the logic's own current is part of the row. signoff's own
+table labels every figure of this configuration 'met on the schematic', while
+its notes list duiq_core apart from the cells simulated from their SPICE
+netlists; every quench, reset and idle figure above is the extracted core's.
+The back-to-back cycle counts the loop armed only once arm releases M_Q, after
+the Schmitt trigger, the mux and sch_intb have seen the anode low, so it is
+longer than the dead time that the count rate row takes. The idle current at
+ff_hot is the native sense device's at the anode's rest level; the three
+attempts on it are in doc/failures.rst, 11.9.
+The crossings of the supply, temperature and passive ranges in doc/crossings.rst
+date from commit 4b8f06b and were not run again; the Schmitt threshold at the
+crossings ff_hot_low and ss_rc_low is in doc/records/mismatch.rst (30 draws,
+commit 3fc7091), at least 8.8 sigma above the latch-off level.
 
 The drawn core is judged by `signoff run signoff/duiq_core.toml` in the same
-.ci/run. It is 31.40 x 32.91 um (1033.4 um2, against an aim of 300 um2) with
-171.5 fF of extracted wiring (capacitance only), of which 19.4 fF is on the
-anode (the extracted netlist of the quench bench). The following table gives
+.ci/run. It is 34.79 x 34.57 um (1202.7 um2, against an aim of 300 um2), with
+18.5 fF of extracted wiring on the anode. The following table gives
 its quench time on the extracted core, from bench/core.spice (the core alone
 with the SPAD model and bench stand-ins for the mux and hold-off line).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| core_quench (ns) | at most 1.5 | 1.299 | 1.432 | 1.471 | 1.154 | 1.118 | met on the extracted layout |
+| core_quench (ns) | at most 1.5 | 1.263 | 1.384 | 1.428 | 1.127 | 1.145 | met on the extracted layout |
 
 The core's schematic alone, without the wiring, ends the reset pulse by
 design: XMKIP at l = 0.8 um lengthens the kill loop, so that with `signoff sim
@@ -246,22 +257,23 @@ bench runs only at ss_hot and ff_cold.
 
 | bench | time (s) | budget (s) |
 |---|---|---|
-| quench | 73 | 30 |
-| avalanche | 42 | 30 |
-| reset | 38 | 30 |
-| rate | 59 | 45 |
-| holdoff | 140 | 60 |
-| power | 160 | 120 |
-| function | 125 | 120 |
-| phase | 53 | 60 |
-| calfront | 71 | none |
-| readback | 10 | none |
-| model | 213 | 180 |
-| logic | 64 | 10 |
-| flow | 146 | 300 |
+| quench | 60 | 30 |
+| avalanche | 34 | 30 |
+| reset | 29 | 30 |
+| rate | 85 | 45 |
+| holdoff | 122 | 60 |
+| power | 192 | 120 |
+| function | 147 | 120 |
+| phase | 54 | 60 |
+| calfront | 78 | none |
+| readback | 17 | none |
+| model | 232 | 180 |
+| logic | 48 | 10 |
+| flow | 149 | 300 |
+| core_mismatch | 8 | none |
 
-The whole .ci/run of 83002af took 26.3 minutes (1577 s) on 8 cores, against
-an aim of 30 minutes, and the spec check of signoff/duiq.toml took 1329 s of
+The whole .ci/run of 1cf939e took 28.6 minutes (1714 s) on 8 cores, against
+an aim of 30 minutes, and the spec check of signoff/duiq.toml took 1484 s of
 it. The power bench runs its two decks side by side: the pixel with duiq_cal
 co-simulated, and the routed netlist of duiq_cal alone in a 30 ns deck
 (bench/cal_idle.spice), which brought the bench from 1197 s in the run of
