@@ -93,7 +93,7 @@ XMD1N    drv1     rg_b     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5 
 XMD1L    drv1     kill     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=1.860  as=1.860  pd=12.62  ps=12.62   $ ends the reset pulse
 XMD2P    drv2     drv1     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=7    l=0.5 ad=1.085  as=1.627  pd=7.62   ps=11.43   $ skewed for the end of the pulse
 XMD2N    drv2     drv1     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5 ad=0.930  as=0.930  pd=6.62   ps=6.62   $ skewed for the end of the pulse
-XMD3P    rst      drv2     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=14   l=0.5 ad=2.170  as=2.712  pd=15.24  ps=19.05   $ taper 4.5 into the M_R gate
+XMD3P    rst      drv2     vdd    vdd sky130_fd_pr__pfet_g5v0d10v5 w=14   l=0.5 ad=2.170  as=2.712  pd=15.24  ps=19.05   $ last taper stage into the M_R gate
 XMD3N    rst      drv2     vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5 ad=1.860  as=3.720  pd=12.62  ps=25.24   $ ends the reset pulse, holds rst low in quench
 XMR      anode    rst      vss    vss sky130_fd_pr__nfet_g5v0d10v5 w=36   l=0.5 ad=5.580  as=6.975  pd=38.48  ps=48.10     $ reset 0.45 ns at ss_hot; wider costs quench through the anode junction
 
