@@ -15,7 +15,7 @@ from dataclasses import dataclass
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from crossings import CROSSINGS, configuration, source_state  # noqa: E402
+from crossings import CROSSINGS, cell, configuration, source_state  # noqa: E402
 from spicerun import rst_table  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -271,17 +271,11 @@ def document(results, places, state, samples):
     lines += ["3. Runs", "-------", "",
               "The following table gives each place's run, two ngspice runs at a time",
               "with one thread each, and its wall time.", ""]
+    states = {place: cell(results[place]["failure"]) if results[place]["failure"] else "done" for place in places}
     lines += rst_table(["place", "state", "time (s)"],
-                       [[place, cell(results[place]["failure"]) or "done", f"{results[place]['seconds']:.0f}"]
-                        for place in places])
+                       [[place, states[place], f"{results[place]['seconds']:.0f}"] for place in places])
     lines += [""]
     return "\n".join(lines)
-
-
-def cell(text):
-    """One table cell on one line, without characters that reST would read as markup."""
-    text = re.sub(r"\s+", " ", text).strip()
-    return text.replace("*", "x").replace("`", "'").replace("|", "/")
 
 
 # ------------------------------------------------------------------------------
