@@ -56,7 +56,8 @@ following table lists the ports of the front end.
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
 of commit 1cf939e on a clean clone (28.6 minutes on 8 cores). Later commits
-changed only documents, the pending list and one comment in the core's netlist.
+changed only documents, the pending list, one comment in the core's netlist and
+a helper of tools/mismatch_record.py.
 Every bench simulates duiq_core extracted from its drawn layout (capacitance
 only) and the other blocks from their schematics, so every figure here is of
 the extracted core. Corners are tt (3.3 V, 1.8 V, 27 C),
