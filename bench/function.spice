@@ -1,16 +1,19 @@
-* whole circuit from power-up, vdd ramped first, eight photons at 150 Mcps
+* whole circuit from power-up, vdd ramped first, 24 photons at 150 Mcps
 
 .param vdd=3.3 vdd_logic=1.8 logic_first=0
 .include pixel_cal.spice
+.include schmitt_reference.spice
 
-Vtrig  trig 0 PULSE(0 1 150n 50p 50p 100p 6.667n 8)
+Vtrig  trig 0 PULSE(0 1 150n 50p 50p 100p 6.667n 24)
 
 .control
 set num_threads=1
 save v(anode) v(count) v(xpixel.rst) v(vdd) v(vdd_logic) v(done) v(saturated)
 + v(iav) v(xpixel.xcore.rst_n) v(xpixel.xcore.sns) v(xpixel.xcore.arm)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 10p 212n
++ v(reference_vdd) v(reference_slow) v(reference_fast) v(reference_sch_slow) v(reference_sch_fast)
+tran 10p 318n
+source $ROOT/bench/schmitt_reference.control
 source $ROOT/bench/calibration_result.control
 
 * rising edges of count, then one window a photon
@@ -21,7 +24,7 @@ let edge_time = time[1,points-1]
 let total = floor(mean(edge * (edge_time ge 140e-9))*length(edge) + 0.5)
 let hit = 0
 let photon = 0
-while photon < 8
+while photon < 24
   let window_start = 150e-9 + photon*6.667e-9
   let inside = edge * (edge_time ge window_start) * (edge_time lt window_start + 6.667e-9)
   if mean(inside)*length(inside) gt 0.5
@@ -29,9 +32,41 @@ while photon < 8
   end
   let photon = photon + 1
 end
-let missed = 8 - hit
+let missed = 24 - hit
 let extra = total - hit
 let count_errors = missed + extra
+
+* ------------------------------------------------------------------------------
+* Quench of every photon
+* ------------------------------------------------------------------------------
+* From each avalanche onset in a photon's period to the anode crossing the
+* Schmitt upper threshold. A photon that starts no avalanche in its period is
+* a count error, not a quench figure, but a train with no quench at all
+* voids the figure.
+let quench_max_ns = -1
+let avalanches = 0
+let photon = 0
+while photon < 24
+  let window_start = 150e-9 + photon*6.667e-9
+  let window_end = window_start + 6.667e-9
+  let onset = -1
+  let upper = -1
+  meas tran onset when v(iav)=100 rise=1 from=$&window_start
+  if (onset gt window_start) and (onset lt window_end)
+    meas tran upper when v(anode)=$&schmitt_upper_v rise=1 from=$&onset
+    if upper gt onset
+      let avalanches = avalanches + 1
+      if (upper - onset)*1e9 gt quench_max_ns
+        let quench_max_ns = (upper - onset)*1e9
+      end
+    end
+  end
+  let photon = photon + 1
+end
+if avalanches eq 0
+  echo "Error: no avalanche of the train reached the Schmitt upper threshold"
+  let quench_max_ns = 999
+end
 
 * ------------------------------------------------------------------------------
 * Back-to-back cycle
@@ -42,7 +77,7 @@ let count_errors = missed + extra
 let cycle_max = -1
 let cycle_ok = 1
 let photon = 0
-while photon < 8
+while photon < 24
   let window_start = 150e-9 + photon*6.667e-9
   let onset = -1
   let rst_fall = -1
@@ -79,6 +114,7 @@ if cycle_ok eq 0
 end
 
 print count_errors missed extra calibrated_code calibration_ns back_to_back_cycle_ns
+print quench_max_ns avalanches
 set wr_vecnames
 set wr_singlescale
 wrdata function_waves.txt v(anode) v(xpixel.rst) v(count)

@@ -4,9 +4,29 @@
 .include pixel_static.spice
 
 * ------------------------------------------------------------------------------
-* Photon
+* Photons
 * ------------------------------------------------------------------------------
-Vtrig  trig 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
+* The second photon follows the first one's dead time. Once the anode has
+* been above 2 V after 39 ns, a state node is set as it falls through 0.25 V,
+* and two matched delay lines turn that edge into a trigger pulse with the
+* first photon's edges and width, starting 0.05 ns after the dead time ends.
+Vfirst    first       0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
+Vwindow   window      0 PWL(0 0 39n 0 39.01n 1)
+Bhigh     0 high      I = 0.2 * v(window) * 0.5*(1+tanh((v(anode)-2)/0.05)) * (1-v(high))
+Chigh     high        0 1p
+Rhigh     high        0 1e12
+Bended    0 ended     I = 0.2 * v(high) * 0.5*(1+tanh((0.25-v(anode))/0.005)) * (1-v(ended))
+Cended    ended       0 1p
+Rended    ended       0 1e12
+Bstart    start_src   0 V = v(ended)
+Rstart    start_src   start_line 50
+Tstart    start_line  0 start 0 Z0=50 TD=75p
+Rstart_l  start       0 50
+Bstop     stop_src    0 V = v(ended)
+Rstop     stop_src    stop_line 50
+Tstop     stop_line   0 stop 0 Z0=50 TD=225p
+Rstop_l   stop        0 50
+Btrig     trig        0 V = v(first) + 2*v(start)*(1 - 2*v(stop))
 
 * ------------------------------------------------------------------------------
 * Schmitt threshold reference
@@ -51,7 +71,25 @@ let quench_senseh_ns = (senseh_time - onset)*1e9
 let quench_gate_ns = (gate_time - onset)*1e9
 let trip_distance_v = sense_trip_v - resting
 
+* Second photon
+* Its onset is taken from the end of the first dead time, so that the figure
+* cannot come from the first photon or from a later free-running cycle.
+let dead_end = -1
+let second_onset = -1
+let second_crossing = -1
+meas tran dead_end when v(anode)=0.25 fall=1 from=$&crossing
+meas tran second_onset when v(iav)=100 rise=1 from=$&dead_end
+meas tran second_crossing when v(anode)=$&schmitt_upper_v rise=1 from=$&second_onset
+let second_gap_ns = (second_onset - dead_end)*1e9
+let second_quench_ns = (second_crossing - second_onset)*1e9
+if (dead_end lt 0) or (second_onset lt dead_end) or (second_crossing lt second_onset)
+  echo "Error: no second avalanche after the first dead time, or no quench of it"
+  let second_gap_ns = 999
+  let second_quench_ns = 999
+end
+
 print quench_ns resting_anode_v schmitt_upper_v
+print second_quench_ns second_gap_ns
 print quench_trip_ns quench_sense_ns quench_senseh_ns quench_gate_ns
 print switch_point_v sense_trip_v trip_distance_v
 .endc

@@ -35,7 +35,7 @@ def plot(path, output, start_ns=140.0):
         axis.set_ylabel(label)
         axis.grid(True, linewidth=0.3)
     axes[-1].set_xlabel("time (ns)")
-    figure.suptitle("Eight photons at 150 Mcps after calibration, tt, core extracted")
+    figure.suptitle("24 photons at 150 Mcps after calibration, tt, core extracted")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
