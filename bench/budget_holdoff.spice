@@ -18,7 +18,7 @@ Vcode  code_value 0 {code}
 set num_threads=1
 save v(anode) v(iav) v(code_value) v(vdd) v(xpixel.sch) v(xpixel.sch_int) v(xpixel.dly) v(xpixel.rst)
 + v(xpixel.xholdoff.mid) v(xpixel.xcore.rg_b) v(xpixel.xcore.drv1) v(xpixel.xcore.drv2)
-+ v(reference_vdd) v(reference_slow) v(reference_fast) v(reference_sch_slow) v(reference_sch_fast)
++ v(reference_vdd) v(reference_anode) v(reference_sch)
 + v(xpixel.trim33_0) v(xpixel.trim33_1) v(xpixel.trim33_2) v(xpixel.trim33_3)
 + v(xpixel.trim33_4) v(xpixel.trim33_5) v(xpixel.trim33_6)
 tran 5p 52n

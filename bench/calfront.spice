@@ -83,7 +83,7 @@ Vsearch  search_level  0 {setup_search}
 set num_threads=1
 
 * Schmitt upper threshold
-save v(reference_vdd) v(reference_slow) v(reference_fast) v(reference_sch_slow) v(reference_sch_fast)
+save v(reference_vdd) v(reference_anode) v(reference_sch)
 + v(search_level)
 tran 20p 42n
 meas tran search_flag find v(search_level) at=1n
@@ -91,10 +91,10 @@ set search = $&search_flag
 * Inline, because sourcing a file would replace the circuit that alterparam acts on
 meas tran reference_supply find v(reference_vdd) at=1n
 let reference_half = reference_supply/2
-meas tran time_slow when v(reference_sch_slow)=$&reference_half fall=1
-meas tran time_fast when v(reference_sch_fast)=$&reference_half fall=1
-meas tran level_slow find v(reference_slow) at=time_slow
-meas tran level_fast find v(reference_fast) at=time_fast
+meas tran time_slow when v(reference_sch)=$&reference_half fall=1
+meas tran time_fast when v(reference_sch)=$&reference_half fall=2
+meas tran level_slow find v(reference_anode) at=time_slow
+meas tran level_fast find v(reference_anode) at=time_fast
 let schmitt_upper_v = 2*level_slow - level_fast
 set threshold = $&schmitt_upper_v
 

@@ -13,9 +13,10 @@ Vtrig  trig 0 0
 set num_threads=1
 save v(vdd) v(vdd_logic) v(done) v(saturated)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-+ v(reference_vdd) v(reference_slow) v(reference_fast) v(reference_sch_slow) v(reference_sch_fast)
-tran 10p 146n
++ v(reference_vdd) v(reference_anode) v(reference_sch)
+tran 10p 112n
 source $ROOT/bench/schmitt_reference.control
+let code_time = 110e-9
 source $ROOT/bench/calibration_result.control
 print calibrated_code calibration_ns saturated_flag schmitt_upper_v
 .endc

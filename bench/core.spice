@@ -56,7 +56,7 @@ XMN out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8   ad=0.13 as=0.13 pd=
 .control
 set num_threads=1
 
-tran 5p 30n
+tran 5p 37n
 source $ROOT/bench/schmitt_reference.control
 meas tran vdd_final find v(vdd) at=19n
 let half_supply = 0.5*vdd_final

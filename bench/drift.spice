@@ -17,7 +17,7 @@ Vtrig  trig 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
 set num_threads=1
 save v(anode) v(xpixel.rst) v(vdd) v(vdd_logic)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-+ v(reference_vdd) v(reference_slow) v(reference_fast) v(reference_sch_slow) v(reference_sch_fast)
++ v(reference_vdd) v(reference_anode) v(reference_sch)
 tran 5p 54n
 source $ROOT/bench/schmitt_reference.control
 

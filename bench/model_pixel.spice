@@ -29,7 +29,7 @@ Xsense_fast  sense_fast sense_sch_fast sense_int sense_dly sense_rst_fast
 .control
 set num_threads=1
 save v(anode) v(iav) v(xpixel.rst) v(xpixel.sch) v(count) v(vdd) v(vdd_logic)
-+ v(reference_vdd) v(reference_slow) v(reference_fast) v(reference_sch_slow) v(reference_sch_fast)
++ v(reference_vdd) v(reference_anode) v(reference_sch)
 + i(Vsense_slow) i(Vsense_fast) v(sense_slow) v(sense_fast) v(sense_sch_slow) v(sense_sch_fast)
 tran 5p 52n
 source $ROOT/bench/schmitt_reference.control

@@ -21,9 +21,9 @@ Vcathode  cathode     0 PWL(0 0 6n 0 9n 18)
 * ------------------------------------------------------------------------------
 Vclock    clock_src   0 PULSE(0 {vdd_logic} 0.95n 50p 50p 1.95n 4n)
 Rclock    clock_src   clk 200
-Vreset    reset_src   0 PWL(0 0 12n 0 12.1n {vdd_logic})
+Vreset    reset_src   0 PWL(0 0 8n 0 8.1n {vdd_logic})
 Rreset    reset_src   rst_n 1k
-Vstart    start_src   0 PWL(0 0 16n 0 16.1n {vdd_logic} 40n {vdd_logic} 40.1n 0)
+Vstart    start_src   0 PWL(0 0 10n 0 10.1n {vdd_logic} 34n {vdd_logic} 34.1n 0)
 Rstart    start_src   start 1k
 
 * ------------------------------------------------------------------------------

@@ -6,13 +6,14 @@
 .param vdd=3.3 vdd_logic=1.8 logic_first=1
 .include pixel_cal.spice
 
-Vtrig  trig 0 PULSE(0 1 150n 50p 50p 100p 100n 2)
+Vtrig  trig 0 PULSE(0 1 115n 50p 50p 100p 100n 2)
 
 .control
 set num_threads=1
 save v(vdd) v(vdd_logic) v(supply_src) v(logic_src) i(vsupply) i(vlogic) v(done) v(saturated)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 10p 345n
+tran 10p 310n
+let code_time = 110e-9
 source $ROOT/bench/calibration_result.control
 let supply_power = -v(supply_src)*i(vsupply)
 let logic_power = -v(logic_src)*i(vlogic)
@@ -24,8 +25,8 @@ let logic_current = -i(vlogic)
 * ------------------------------------------------------------------------------
 let supply_uw = -1
 let logic_uw = -1
-meas tran supply_uw avg supply_power from=145n to=345n
-meas tran logic_uw avg logic_power from=145n to=345n
+meas tran supply_uw avg supply_power from=110n to=310n
+meas tran logic_uw avg logic_power from=110n to=310n
 
 * ------------------------------------------------------------------------------
 * Idle and event windows
@@ -44,16 +45,16 @@ let event1_supply_j = -1
 let event1_logic_j = -1
 let event2_supply_j = -1
 let event2_logic_j = -1
-meas tran idle_supply_a avg supply_current from=205n to=245n
-meas tran idle_early_a avg supply_current from=205n to=225n
-meas tran idle_late_a avg supply_current from=225n to=245n
-meas tran idle_logic_a avg logic_current from=205n to=245n
-meas tran idle_supply_w avg supply_power from=205n to=245n
-meas tran idle_logic_w avg logic_power from=205n to=245n
-meas tran event1_supply_j integ supply_power from=148n to=188n
-meas tran event1_logic_j integ logic_power from=148n to=188n
-meas tran event2_supply_j integ supply_power from=248n to=288n
-meas tran event2_logic_j integ logic_power from=248n to=288n
+meas tran idle_supply_a avg supply_current from=170n to=210n
+meas tran idle_early_a avg supply_current from=170n to=190n
+meas tran idle_late_a avg supply_current from=190n to=210n
+meas tran idle_logic_a avg logic_current from=170n to=210n
+meas tran idle_supply_w avg supply_power from=170n to=210n
+meas tran idle_logic_w avg logic_power from=170n to=210n
+meas tran event1_supply_j integ supply_power from=113n to=153n
+meas tran event1_logic_j integ logic_power from=113n to=153n
+meas tran event2_supply_j integ supply_power from=213n to=253n
+meas tran event2_logic_j integ logic_power from=213n to=253n
 
 let idle_j = (idle_supply_w + idle_logic_w)*40e-9
 let event1_pj = (event1_supply_j + event1_logic_j - idle_j)*1e12

@@ -22,7 +22,7 @@ Xload_early_long early_long 0 0 vdd_logic vdd_logic early_long_load sky130_fd_sc
 
 .control
 set num_threads=1
-tran 5p 60n
+tran 10p 60n
 source $ROOT/bench/schmitt_reference.control
 meas tran vdd_final find v(vdd) at=38n
 let half = vdd_final/2

@@ -7,7 +7,7 @@ Vtrig  trig 0 PULSE(0 1 40n 50p 50p 100p 6.67n 6)
 
 .control
 set num_threads=1
-tran 5p 85n
+tran 10p 85n
 let dead_max = 0
 let k = 2
 while k le 6

@@ -41,7 +41,12 @@ XMNLAUNCHT4  launch_sa launch_ckb launch_sf vss sky130_fd_pr__nfet_g5v0d10v5 w=0
 XMPLAUNCHT4  launch_sa launch_ckd launch_sf vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5  ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 XMPLOUT      launch   launch_q vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5 as=0.5 pd=3 ps=3
-XMNLOUT      launch   launch_q vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.45 l=0.5  ad=0.225 as=0.225 pd=1.9 ps=1.9   $ 0.45 um: the launch edge follows the Schmitt path within 0.04 ns at every corner
+XMNLOUT      launch   launch_q vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.45 l=0.5  ad=0.225 as=0.225 pd=1.9 ps=1.9   $ 0.45 um: the launch edge follows the Schmitt path within 0.05 ns at every corner
+* The Schmitt output drives the core's schb inverter, so launch drives an
+* inverter of about that gate load; its nfet at 0.95 um centres the calibration
+* offset over the corners.
+XMPLLOAD     launch_load launch vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.5  as=0.5  pd=3 ps=3
+XMNLLOAD     launch_load launch vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.95 l=0.5  ad=0.475 as=0.475 pd=2.9 ps=2.9
 
 * ------------------------------------------------------------------------------
 * Sample flop

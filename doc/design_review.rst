@@ -161,8 +161,9 @@ or list item) that covers it.
      - A short pulse releases M_Q while the anode is still near the sense trip,
        so the loop latches again and the pixel free-runs
      - high
-     - M_Q's gate stack takes rst_n, which rises only after rst has fallen and
-       senseh is low; the sense stage is re-armed behind a footer during reset
+     - M_Q's gate stack and the sense footer take foot_en, which rises only
+       after rst has fallen and the Schmitt has seen the anode low; the sense
+       stage is re-armed while foot_en is low
      - phase bench (photon at rst falling and after re-arm), row phase_errors;
        function bench, row function_corners
    * - 3
@@ -296,7 +297,7 @@ finding. Rows that stay open name their item on signoff/pending.
      - The layout script places and routes by search, and the reset's end
        relies on its wiring
      - high
-     - The reset's end is set by XMKIP at l = 0.8, a device of the
+     - The reset's end is set by XMKIP at l = 0.6, a device of the
        schematic: with the schematic alone the reset margin is at least
        0.05 ns at every corner and no corner free-runs. Open: tracks and
        risers from explicit tables
@@ -306,11 +307,10 @@ finding. Rows that stay open name their item on signoff/pending.
    * - 10
      - Quench and power have no margin, and sizing alone is exhausted
      - high
-     - M_Q's gate is pulled down by two devices in series, with the reset
-       gate and the pulse combined ahead of it (arm), and the sense load has
-       a ninth of its gate area. The quench at ss_hot went from 1.483 to
-       1.431 ns and the power at tt from 199.3 to 198.2 uW. Open: the
-       1.35 ns aim
+     - M_Q's gate is pulled down by two devices in series (senseh and
+       foot_en), and the sense load has a ninth of its gate area. The quench
+       at ss_hot is 1.436 ns (1.483 ns before) and the power at tt 197.1 uW
+       (199.3 uW before). Open: the 1.35 ns aim
      - doc/budget.rst (time, energy and ledger); rows quench_margin and
        quench_mismatch on signoff/pending; power_aim on signoff/pending
    * - 11
@@ -345,9 +345,10 @@ finding.
      - A reset ended on the anode's level makes the pulse at least 1.11 ns at
        ss_hot and the back-to-back cycle longer than the 150 Mcps period
      - high
-     - The timed kill loop stays, lengthened by XMKIP at l = 0.8. Open: the
-       cycle, which counts the loop armed only once M_Q is released (arm)
-       after the Schmitt has seen the anode low, is over 6.45 ns at ss_hot
+     - The timed kill loop stays, its length set by XMKIP at l = 0.6. Open:
+       the cycle, which counts the loop armed only once foot_en enables the
+       footer and M_Q, after rst has fallen and the Schmitt has seen the
+       anode low, is over 6.45 ns at ss_hot
      - make schematic-corners; row back_to_back_cycle on signoff/pending
    * - 2
      - A lower sense trip meets the resting anode's spread and relatches the
@@ -388,6 +389,13 @@ finding.
        trip
      - rows idle_core, idle_vdd and idle_vdd_logic; make mismatch-record
        (sns_trip_distance_v at ff_hot)
+   * - 6
+     - A photon just after the dead time waits for arm, so its quench is
+       2.04 ns at ss_hot
+     - high
+     - foot_en enables the footer and M_Q once rst falls. Open: 1.75 ns at
+       ss_hot, 1.56 ns at ss_cold
+     - rows quench_after_dead_time and train_quench
 
 6. Clock edges of duiq_cal
 --------------------------

@@ -467,3 +467,57 @@ section 8 with the core extracted from its drawn layout (capacitance only).
    nfet (XMNLOUT in duiq_calfront) at 0.45 um instead of 0.5 um, which gives
    -0.037 to +0.038 ns over the corners. At 0.5/0.6 um the offset reached
    +0.065 ns at ss_cold.
+
+12. Quench after the dead time
+------------------------------
+
+12.1 A photon just after the dead time was quenched late
+   M_Q's gate was enabled by arm, which rose only after rst had fallen, rst_n
+   had risen and the Schmitt, the mux and sch_intb had seen the anode low. A
+   photon in that gap charged the anode through the SPAD alone. The quench
+   bench's second photon, 0.05 ns after the first one's dead time ends, took
+   2.044 ns at ss_hot and 1.480 ns at tt, and the function bench's 24 photons
+   at 150 Mcps reached 1.734 ns at ss_hot (extracted core, d12cbc2). Fixed:
+   arm, rst_n and rst_d are gone. foot_en = nor(schb, rst), from the core's
+   own Schmitt through a small inverter, turns the footer and M_Q's gate stack
+   off once the Schmitt sees the anode high and on again once rst has fallen
+   and the Schmitt sees it low; the sense node is re-armed while foot_en is
+   low. In the signoff run of the working tree the second photon takes
+   1.408 ns at tt, 1.564 ns at ss_cold, 1.748 ns at ss_hot, 1.197 ns at
+   ff_cold and 1.302 ns at ff_hot, the train's longest quench is 1.472 ns (ss_hot),
+   every photon is counted at every corner, and the back-to-back cycle at
+   ss_hot fell from 7.56 to 6.86 ns.
+
+12.2 rst_n sped up, arm kept
+   A first attempt kept arm and sped up rst_n's rise with a latch. The
+   second photon still took 2.4 ns at ss_hot, because arm still waited for
+   sch_intb. Dropped.
+
+12.3 M_Q released and enabled without the reset
+   Releasing M_Q by a pre-arm signal alone left the pixel stuck with the anode
+   high after power-up. Holding it through a device of the reset gate (XMGN3)
+   lengthened the hold-off at ss_hot to 4.87 ns. The schb inverter with its
+   pfet at 0.42 um let the pixel free-run at ff_hot. Dropped; the inverter's
+   pfet is 1 um.
+
+12.4 Calibration offset after the Schmitt took the schb inverter
+   The schb inverter loads the Schmitt output, which slowed the Schmitt path
+   into the mux against the launch path. Fixed: launch in duiq_calfront drives
+   an inverter of about that load (nfet at 0.95 um), which gives -0.047 to
+   +0.047 ns over the corners.
+
+12.5 Quench after the dead time at ss_cold and ss_hot
+   Not fixed: 1.564 ns at ss_cold and 1.748 ns at ss_hot against 1.5 ns. In the
+   quench bench at ss_hot, with measures added to its deck, rst falls
+   0.29 ns after the anode passes 0.25 V (the reset margin, 0.12 ns at
+   ff_cold, which the schematic alone holds at about 0.05 ns), the Schmitt
+   sees the anode low 0.30 ns after it, schb falls at 0.52 ns and foot_en
+   rises at 0.89 ns, and the photon's onset is at 0.085 ns. The kill loop's
+   delay grows from ff_cold to ss_hot by more than M_R's discharge does, so
+   the pulse end sits later at ss_hot. Attempts: a wider foot_en gate;
+   placements of the core's rows from an exploration of orders, which left the
+   wiring's share at 0.07 to 0.16 ns; and foot_en = not(rst or (schb and
+   killb)), so that foot_en rises as rst falls while kill is set, with its
+   devices added to the extracted netlist: 1.674 to 1.714 ns at ss_hot,
+   because killb's added load delays rst's fall by 0.06 to 0.10 ns. The row
+   quench_after_dead_time stands on signoff/pending with this figure.

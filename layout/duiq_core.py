@@ -27,84 +27,78 @@ ROWS = [
 # Devices
 # ------------------------------------------------------------------------------
 # Widths and lengths are in um and w/nf must lie on the 5 nm grid. Devices sit
-# in their column and row from left to right by order. M_Q and M_R face each
-# other across the lower channel of the quench column, which carries the
-# anode, and the reset driver starts the reset column beside M_R's gate.
+# in their row from left to right by order. The Schmitt trigger, M_Q and M_R,
+# the sense stage, M_Q's gate and the sense enable fill the two lower rows
+# around the anode channel. The reset gate, the driver and the kill latch fill
+# the two upper rows, so only rst crosses between the channels.
 
 DEVICES = [
     # name       type    w      l     nf  drain       gate        source   bulk   column    row   order
-    ("XMTP3",    "pfet", 0.42,  0.5,   1, "sch_p",    "sch",      "vss",   "vdd", "quench", "pa",  0),
-    ("XMTP1",    "pfet", 3,     0.5,   1, "sch_p",    "anode",    "vdd",   "vdd", "quench", "pa",  1),
-    ("XMTP2",    "pfet", 3,     0.5,   1, "sch",      "anode",    "sch_p", "vdd", "quench", "pa",  2),
-    ("XMQ",      "pfet", 50,    0.5,  10, "anode",    "mq_g",     "vdd",   "vdd", "quench", "pa",  3),
-    ("XMQP2",    "pfet", 5,     0.5,   2, "mq_g",     "arm",      "vdd",   "vdd", "quench", "pa",  4),
-    ("XMQP1",    "pfet", 1.5,   0.5,   1, "mq_g",     "senseh",   "vdd",   "vdd", "quench", "pa",  5),
+    ("XMTP1",    "pfet", 3,     0.5,    1, "sch_p",    "anode",    "vdd",   "vdd", "core",   "pa",   0),
+    ("XMTP3",    "pfet", 0.42,  0.5,    1, "sch_p",    "sch",      "vss",   "vdd", "core",   "pa",   1),
+    ("XMTP2",    "pfet", 3,     0.5,    1, "sch",      "anode",    "sch_p", "vdd", "core",   "pa",   2),
+    ("XMSBP",    "pfet", 1,     0.5,    1, "schb",     "sch",      "vdd",   "vdd", "core",   "pa",   3),
+    ("XMQ",      "pfet", 50,    0.5,   10, "anode",    "mq_g",     "vdd",   "vdd", "core",   "pa",   4),
+    ("XMLOAD",   "pfet", 0.84,  2,      1, "sns",      "vss",      "load",  "vdd", "core",   "pa",   5),
+    ("XMFP1",    "pfet", 8,     0.5,    2, "fp_x",     "rst",      "vdd",   "vdd", "core",   "pa",   6),
+    ("XMREARM",  "pfet", 3,     0.5,    1, "sns",      "foot_en",  "vdd",   "vdd", "core",   "pa",   7),
+    ("XMSP",     "pfet", 5,     0.5,    1, "senseh",   "sns",      "vdd",   "vdd", "core",   "pa",   8),
+    ("XMLG",     "pfet", 1,     0.5,    1, "load",     "senseh",   "vdd",   "vdd", "core",   "pa",   9),
+    ("XMFP2",    "pfet", 8,     0.5,    2, "foot_en",  "schb",     "fp_x",  "vdd", "core",   "pa",  10),
+    ("XMQP1",    "pfet", 2,     0.5,    1, "mq_g",     "senseh",   "vdd",   "vdd", "core",   "pa",  11),
+    ("XMQP2",    "pfet", 2,     0.5,    1, "mq_g",     "foot_en",  "vdd",   "vdd", "core",   "pa",  12),
 
-    ("XMTN3",    "nfet", 2.4,   0.5,   1, "sch_n",    "sch",      "vdd",   "vss", "quench", "na",  0),
-    ("XMTN1",    "nfet", 1.5,   0.5,   1, "sch",      "anode",    "sch_n", "vss", "quench", "na",  1),
-    ("XMTN2",    "nfet", 1.5,   0.5,   1, "sch_n",    "anode",    "sch_m", "vss", "quench", "na",  2),
-    ("XMTN4",    "nfet", 1.5,   0.5,   1, "sch_m",    "anode",    "vss",   "vss", "quench", "na",  3),
-    ("XMR",      "nfet", 36,    0.5,   8, "anode",    "rst",      "vss",   "vss", "quench", "na",  4),
-    ("XMQN1",    "nfet", 12,    0.5,   3, "mq_g",     "senseh",   "mq_x",  "vss", "quench", "na",  5),
-    ("XMQN2",    "nfet", 10,    0.5,   2, "mq_x",     "arm",      "vss",   "vss", "quench", "na",  6),
+    ("XMTN3",    "nfet", 2.4,   0.5,    1, "sch_n",    "sch",      "vdd",   "vss", "core",   "na",   0),
+    ("XMTN4",    "nfet", 1.5,   0.5,    1, "sch_m",    "anode",    "vss",   "vss", "core",   "na",   1),
+    ("XMTN2",    "nfet", 1.5,   0.5,    1, "sch_n",    "anode",    "sch_m", "vss", "core",   "na",   2),
+    ("XMTN1",    "nfet", 1.5,   0.5,    1, "sch",      "anode",    "sch_n", "vss", "core",   "na",   3),
+    ("XMSBN",    "nfet", 1.5,   0.5,    1, "schb",     "sch",      "vss",   "vss", "core",   "na",   4),
+    ("XMR",      "nfet", 36,    0.5,    8, "anode",    "rst",      "vss",   "vss", "core",   "na",   5),
+    ("XMS",      "nfet", 0.42,  0.5,    1, "anode",    "sns",      "s_x",   "vss", "core",   "na",   6),
+    ("XMSENSE",  "nvt",  20,    0.9,    4, "sns",      "anode",    "foot",  "vss", "core",   "na",   7),
+    ("XMFN1",    "nfet", 1,     0.5,    1, "foot_en",  "rst",      "vss",   "vss", "core",   "na",   8),
+    ("XMSR2",    "nfet", 1,     0.5,    1, "sr_x",     "sns",      "vss",   "vss", "core",   "na",   9),
+    ("XMSN",     "nfet", 0.42,  0.5,    1, "senseh",   "sns",      "vss",   "vss", "core",   "na",  10),
+    ("XMSR",     "nfet", 1,     0.5,    1, "senseh",   "schb",     "sr_x",  "vss", "core",   "na",  11),
+    ("XMQN1",    "nfet", 12,    0.5,    3, "mq_g",     "senseh",   "mq_x",  "vss", "core",   "na",  12),
+    ("XMFN2",    "nfet", 2,     0.5,    1, "foot_en",  "schb",     "vss",   "vss", "core",   "na",  13),
+    ("XMFOOT",   "nfet", 12,    0.5,    3, "foot",     "foot_en",  "vss",   "vss", "core",   "na",  14),
+    ("XMQN2",    "nfet", 16,    0.5,    4, "mq_x",     "foot_en",  "vss",   "vss", "core",   "na",  15),
+    ("XMS2",     "nfet", 0.42,  0.5,    1, "s_x",      "foot_en",  "rest",  "vss", "core",   "na",  16),
+    ("XMT",      "nvt",  0.42,  0.9,    1, "rest",     "rest",     "vss",   "vss", "core",   "na",  17),
 
-    ("XMS",      "nfet", 0.42,  0.5,   1, "anode",    "sns",      "rest",  "vss", "quench", "nb",  0),
-    ("XMT",      "nvt",  0.42,  0.9,   1, "rest",     "rest",     "vss",   "vss", "quench", "nb",  1),
-    ("XMSENSE",  "nvt",  20,    0.9,   4, "sns",      "anode",    "foot",  "vss", "quench", "nb",  2),
-    ("XMFOOT",   "nfet", 12,    0.5,   3, "foot",     "rst_n",    "vss",   "vss", "quench", "nb",  3),
-    ("XMSN",     "nfet", 0.42,  0.5,   1, "senseh",   "sns",      "vss",   "vss", "quench", "nb",  4),
-    ("XMSR",     "nfet", 1,     0.5,   1, "senseh",   "rst",      "sr_x",  "vss", "quench", "nb",  5),
-    ("XMSR2",    "nfet", 1,     0.5,   1, "sr_x",     "sns",      "vss",   "vss", "quench", "nb",  6),
-    ("XMHN",     "nfet", 1.5,   0.5,   1, "rst_n",    "rst",      "vss",   "vss", "quench", "nb",  7),
-    ("XMRDN",    "nfet", 1,     0.5,   1, "rst_d",    "rst_n",    "vss",   "vss", "quench", "nb",  8),
+    ("XMGN0",    "nfet", 2,     0.5,    1, "sch_intb", "sch_int",  "vss",   "vss", "core",   "nb",   0),
+    ("XMGN1",    "nfet", 2,     0.5,    1, "rg_x",     "sch_intb", "vss",   "vss", "core",   "nb",   1),
+    ("XMGN2",    "nfet", 2,     0.5,    1, "rg_b",     "dly",      "rg_x",  "vss", "core",   "nb",   2),
+    ("XMD1N",    "nfet", 1.5,   0.5,    1, "drv1",     "rg_b",     "vss",   "vss", "core",   "nb",   3),
+    ("XMD1L",    "nfet", 6,     0.5,    1, "drv1",     "kill",     "vss",   "vss", "core",   "nb",   4),
+    ("XMD2N",    "nfet", 3,     0.5,    1, "drv2",     "drv1",     "vss",   "vss", "core",   "nb",   5),
+    ("XMD3N",    "nfet", 12,    0.5,    2, "rst",      "drv2",     "vss",   "vss", "core",   "nb",   6),
+    ("XMKN4",    "nfet", 0.42,  0.5,    1, "killb",    "kill",     "kn_x",  "vss", "core",   "nb",   7),
+    ("XMKN3",    "nfet", 3,     0.5,    1, "killb",    "rst",      "kn_x",  "vss", "core",   "nb",   8),
+    ("XMKIN",    "nfet", 1,     0.5,    1, "kill",     "killb",    "vss",   "vss", "core",   "nb",   9),
+    ("XMKN2",    "nfet", 3,     0.5,    1, "kn_y",     "cal_b",    "vss",   "vss", "core",   "nb",  10),
+    ("XMKN1",    "nfet", 3,     0.5,    1, "kn_x",     "dly",      "kn_y",  "vss", "core",   "nb",  11),
+    ("XMKCN",    "nfet", 0.42,  0.5,    1, "cal_b",    "cal33",    "vss",   "vss", "core",   "nb",  12),
 
-    ("XMLOAD",   "pfet", 0.84,  2,     1, "sns",      "vss",      "load",  "vdd", "quench", "pb",  0),
-    ("XMLG",     "pfet", 1,     0.5,   1, "load",     "senseh",   "vdd",   "vdd", "quench", "pb",  1),
-    ("XMREARM",  "pfet", 3,     0.5,   1, "sns",      "rst_n",    "vdd",   "vdd", "quench", "pb",  2),
-    ("XMSP",     "pfet", 5,     0.5,   1, "senseh",   "sns",      "vdd",   "vdd", "quench", "pb",  3),
-    ("XMHP",     "pfet", 1,     0.5,   1, "rst_n",    "rst",      "vdd",   "vdd", "quench", "pb",  4),
-    ("XMRDP",    "pfet", 0.42,  0.5,   1, "rst_d",    "rst_n",    "vdd",   "vdd", "quench", "pb",  5),
-
-    ("XMD3P",    "pfet", 14,    0.5,   4, "rst",      "drv2",     "vdd",   "vdd", "reset",  "pa",  0),
-    ("XMD2P",    "pfet", 7,     0.5,   2, "drv2",     "drv1",     "vdd",   "vdd", "reset",  "pa",  1),
-    ("XMD1P",    "pfet", 6,     0.5,   2, "drv1",     "rg_b",     "drv1_p", "vdd", "reset", "pa",  2),
-    ("XMD1K",    "pfet", 6,     0.5,   2, "drv1_p",   "kill",     "vdd",   "vdd", "reset",  "pa",  3),
-
-    ("XMD3N",    "nfet", 12,    0.5,   2, "rst",      "drv2",     "vss",   "vss", "reset",  "na",  0),
-    ("XMD2N",    "nfet", 3,     0.5,   1, "drv2",     "drv1",     "vss",   "vss", "reset",  "na",  1),
-    ("XMD1N",    "nfet", 1.5,   0.5,   1, "drv1",     "rg_b",     "vss",   "vss", "reset",  "na",  2),
-    ("XMD1L",    "nfet", 6,     0.5,   1, "drv1",     "kill",     "vss",   "vss", "reset",  "na",  3),
-
-    ("XMKCN",    "nfet", 0.42,  0.5,   1, "cal_b",    "cal33",    "vss",   "vss", "reset",  "nb",  0),
-    ("XMKN2",    "nfet", 3,     0.5,   1, "kn_y",     "cal_b",    "vss",   "vss", "reset",  "nb",  1),
-    ("XMKN1",    "nfet", 3,     0.5,   1, "kn_x",     "dly",      "kn_y",  "vss", "reset",  "nb",  2),
-    ("XMKN3",    "nfet", 3,     0.5,   1, "killb",    "rst",      "kn_x",  "vss", "reset",  "nb",  3),
-    ("XMKN4",    "nfet", 0.42,  0.5,   1, "killb",    "kill",     "kn_x",  "vss", "reset",  "nb",  4),
-    ("XMKIN",    "nfet", 1,     0.5,   1, "kill",     "killb",    "vss",   "vss", "reset",  "nb",  5),
-    ("XMGN2",    "nfet", 2,     0.5,   1, "rg_b",     "dly",      "rg_x",  "vss", "reset",  "na",  4),
-    ("XMGN1",    "nfet", 2,     0.5,   1, "rg_x",     "sch_intb", "vss",   "vss", "reset",  "na",  5),
-    ("XMGN0",    "nfet", 2,     0.5,   1, "sch_intb", "sch_int",  "vss",   "vss", "reset",  "na",  6),
-    ("XMAN2",    "nfet", 3,     0.5,   1, "arm",      "dly",      "arm_x", "vss", "reset",  "na",  7),
-    ("XMAN1",    "nfet", 3,     0.5,   1, "arm_x",    "sch_intb", "vss",   "vss", "reset",  "na",  8),
-    ("XMAN3",    "nfet", 1,     0.5,   1, "arm",      "rst_d",    "vss",   "vss", "reset",  "nb",  6),
-
-    ("XMKCP",    "pfet", 0.84,  0.5,   1, "cal_b",    "cal33",    "vdd",   "vdd", "reset",  "pb",  0),
-    ("XMKP4",    "pfet", 0.42,  0.5,   1, "kp_x",     "kill",     "vdd",   "vdd", "reset",  "pb",  1),
-    ("XMKP3",    "pfet", 0.42,  0.5,   1, "killb",    "rst",      "kp_x",  "vdd", "reset",  "pb",  2),
-    ("XMKP1",    "pfet", 1,     0.5,   1, "killb",    "dly",      "vdd",   "vdd", "reset",  "pb",  3),
-    ("XMKP2",    "pfet", 1,     0.5,   1, "killb",    "cal_b",    "vdd",   "vdd", "reset",  "pb",  4),
-    ("XMKIP",    "pfet", 6,     0.8,   2, "kill",     "killb",    "vdd",   "vdd", "reset",  "pb",  5),
-    ("XMGP2",    "pfet", 2,     0.5,   1, "rg_b",     "dly",      "vdd",   "vdd", "reset",  "pb",  6),
-    ("XMGP1",    "pfet", 2,     0.5,   1, "rg_b",     "sch_intb", "vdd",   "vdd", "reset",  "pb",  7),
-    ("XMAP1",    "pfet", 4,     0.5,   1, "arm",      "rst_d",    "arm_p", "vdd", "reset",  "pb",  8),
-    ("XMAP2",    "pfet", 4,     0.5,   1, "arm_p",    "sch_intb", "vdd",   "vdd", "reset",  "pb",  9),
-    ("XMAP3",    "pfet", 1,     0.5,   1, "arm_p",    "dly",      "vdd",   "vdd", "reset",  "pb", 10),
-    ("XMGP0",    "pfet", 3,     0.5,   1, "sch_intb", "sch_int",  "vdd",   "vdd", "reset",  "pa",  4),
+    ("XMGP0",    "pfet", 3,     0.5,    1, "sch_intb", "sch_int",  "vdd",   "vdd", "core",   "pb",   0),
+    ("XMGP1",    "pfet", 2,     0.5,    1, "rg_b",     "sch_intb", "vdd",   "vdd", "core",   "pb",   1),
+    ("XMGP2",    "pfet", 2,     0.5,    1, "rg_b",     "dly",      "vdd",   "vdd", "core",   "pb",   2),
+    ("XMD1P",    "pfet", 6,     0.5,    2, "drv1",     "rg_b",     "drv1_p", "vdd", "core",   "pb",   3),
+    ("XMD1K",    "pfet", 6,     0.5,    2, "drv1_p",   "kill",     "vdd",   "vdd", "core",   "pb",   4),
+    ("XMD2P",    "pfet", 7,     0.5,    2, "drv2",     "drv1",     "vdd",   "vdd", "core",   "pb",   5),
+    ("XMD3P",    "pfet", 14,    0.5,    4, "rst",      "drv2",     "vdd",   "vdd", "core",   "pb",   6),
+    ("XMKP4",    "pfet", 0.42,  0.5,    1, "kp_x",     "kill",     "vdd",   "vdd", "core",   "pb",   7),
+    ("XMKP3",    "pfet", 0.42,  0.5,    1, "killb",    "rst",      "kp_x",  "vdd", "core",   "pb",   8),
+    ("XMKIP",    "pfet", 6,     0.6,    2, "kill",     "killb",    "vdd",   "vdd", "core",   "pb",   9),
+    ("XMKP1",    "pfet", 1,     0.5,    1, "killb",    "dly",      "vdd",   "vdd", "core",   "pb",  10),
+    ("XMKP2",    "pfet", 1,     0.5,    1, "killb",    "cal_b",    "vdd",   "vdd", "core",   "pb",  11),
+    ("XMKCP",    "pfet", 0.84,  0.5,    1, "cal_b",    "cal33",    "vdd",   "vdd", "core",   "pb",  12),
 ]
 
-COLUMNS = ["quench", "reset"]
+COLUMNS = ["core"]
 
-CRITICAL = ["anode", "mq_g", "rst", "senseh", "sns", "rg_b", "arm", "drv1", "drv2", "rst_n"]
+CRITICAL = ["sns", "killb", "senseh", "kill", "drv1", "drv2", "anode", "mq_g", "rst", "foot_en", "schb"]
 PORTS = ["anode", "sch", "sch_int", "dly", "rst", "cal33", "vdd", "vss"]
 RAILS = {"p": "vdd", "n": "vss"}
 

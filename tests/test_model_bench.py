@@ -172,6 +172,35 @@ def test_unresolved_or_missing_trials_fail(name, value):
         model_bench.trial_results(figures, 1.8)
 
 
+def test_offset_points_leave_out_a_code_outside_the_sweep():
+    def good():
+        return {"code": 31, "offset_ns": -0.12}
+
+    def outside():
+        raise model_bench.NoFlip("early reads low at every period from 3.7000 to 4.3000 ns")
+
+    for jobs in ([(31, good), (32, outside)], [(32, outside), (31, good)]):
+        points, notes = model_bench.offset_points(jobs)
+        assert points == [{"code": 31, "offset_ns": -0.12}]
+        assert notes == ["offset at code 32 left out: early reads low at every period from 3.7000 to 4.3000 ns"]
+
+
+def test_offset_points_without_any_flip_fail():
+    def outside():
+        raise model_bench.NoFlip("early reads high at every period from 3.7000 to 4.3000 ns")
+
+    with pytest.raises(model_bench.BenchError, match="code 5 left out"):
+        model_bench.offset_points([(5, outside), (6, outside)])
+
+
+def test_offset_points_pass_other_failures_on():
+    def garbled():
+        raise model_bench.BenchError("offset run: no figures for trial 3")
+
+    with pytest.raises(model_bench.BenchError, match="no figures"):
+        model_bench.offset_points([(5, garbled)])
+
+
 def test_pixel_offset_mean_and_spread():
     points = [{"offset_ns": -0.1337}, {"offset_ns": -0.1309}]
     assert model_bench.pixel_offset(points) == pytest.approx((-0.1323, 0.0028))

@@ -265,13 +265,17 @@ def trial_results(figures, vdd_logic):
     return trials
 
 
+class NoFlip(BenchError):
+    """early reads the same at every period of the sweep."""
+
+
 def flip_bracket(trials):
     """Longest period read late and shortest read early. early must turn high exactly once."""
     ordered = sorted(trials)
     early = [flag for _, flag in ordered]
     if all(early) or not any(early):
-        raise BenchError(f"early reads {'high' if early[0] else 'low'} at every period from "
-                         f"{ordered[0][0]:.4f} to {ordered[-1][0]:.4f} ns")
+        raise NoFlip(f"early reads {'high' if early[0] else 'low'} at every period from "
+                     f"{ordered[0][0]:.4f} to {ordered[-1][0]:.4f} ns")
     first = early.index(True)
     if not all(early[first:]):
         raise BenchError("early turns high, then low again as the period grows")
@@ -291,6 +295,23 @@ def offset_at_code(runner, code):
     flip = 0.5 * (low + high)
     return {"code": code, "holdoff_ns": coarse["holdoff_ns"], "flip_ns": flip, "step_ns": high - low,
             "offset_ns": flip - coarse["holdoff_ns"]}
+
+
+def offset_points(jobs):
+    """Offset points of the codes whose flip lies in the sweep, and notes on the others.
+
+    A code whose hold-off lies outside the sweep (a slip in the line can put one
+    there) gives no point; the offset is then taken from the other code alone.
+    With no point at all the bench fails."""
+    points, notes = [], []
+    for code, job in jobs:
+        try:
+            points.append(job())
+        except NoFlip as error:
+            notes.append(f"offset at code {code} left out: {error}")
+    if not points:
+        raise BenchError("; ".join(notes) or "no offset points")
+    return points, notes
 
 
 def pixel_offset(points):
@@ -491,10 +512,11 @@ def main():
         calfront = calfront_job.result()
         threshold = calfront["schmitt_threshold_v"]
         runner = offset_runner(folder, corner, cells, threshold)
-        offset_jobs = [pool.submit(offset_at_code, runner, code) for code in offset_codes(transistors_code)]
+        offset_jobs = [(code, pool.submit(offset_at_code, runner, code).result)
+                       for code in offset_codes(transistors_code)]
         checks = {transistors_code: pool.submit(check_at_code, folder, corner, cells, transistors_code, threshold)}
         pixel, blocks = pixel_job.result(), blocks_job.result()
-        points = [job.result() for job in offset_jobs]
+        points, offset_notes = offset_points(offset_jobs)
         offset, spread = pixel_offset(points)
 
         # Fit and model
@@ -511,6 +533,8 @@ def main():
     error_pct = abs(model["model_dead_time_ns"] - transistors) / transistors * 100.0
 
     _, line_error = fit_line(blocks)
+    for note in offset_notes:
+        print(note)
     for point in points:
         print(f"offset at code {point['code']}: photon-mode hold-off {point['holdoff_ns']:.4f} ns, early from "
               f"{point['flip_ns']:.4f} ns (step {point['step_ns']:.4f} ns), offset {point['offset_ns']:.4f} ns")

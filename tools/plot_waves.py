@@ -19,7 +19,7 @@ def read_waves(path):
     return time_ns, {name: columns[name] for name, _ in TRACES}
 
 
-def plot(path, output, start_ns=140.0):
+def plot(path, output, start_ns=110.0):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
