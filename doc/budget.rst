@@ -120,10 +120,11 @@ holds these nets against the quench aim.
 -----------------------------------------
 
 The fast loop was changed in four places: M_Q's gate is pulled down by two
-devices in series instead of three, with the reset gate and the reset pulse
-combined ahead of it in one gate (arm), the sense load is a ninth of its
-former gate area at the same current, the kill loop is lengthened by XMKIP
-so that the schematic alone ends the reset, and M_Q is 50 um wide. The
+devices in series instead of three (senseh, and foot_en, which also turns the
+sense footer off once the Schmitt sees the anode high and on again once rst
+has fallen and the Schmitt sees it low), the sense load is a ninth of its
+former gate area at the same current, XMKIP sets the kill loop's length so
+that the schematic alone ends the reset, and M_Q is 50 um wide. The
 following tables come from the same testbenches on the changed core.
 
 .. include:: records/budget_after.rst
@@ -134,20 +135,19 @@ both at ss_hot except the energy and power, which are at tt.
 =========================================  ======  =====  ==========================
 figure                                     before  after  plan
 =========================================  ======  =====  ==========================
-quench at ss_hot (ns)                      1.483   1.431  1.35
-sns falling to mq_g low at ss_hot (ns)     0.417   0.380  .
-hold-off at code 0 at ss_hot (ns)          3.999   3.897  2.5
-reset at ss_hot (ns)                       0.454   0.463  0.5
-energy a count at tt (pJ)                  19.29   19.38  .
-static current from 3.3 V at tt (uA)       0.954   0.351  .
-power at 10 Mcps at tt (uW)                199.3   198.2  180 (aim)
+quench at ss_hot (ns)                      1.483   1.436  1.35
+sns falling to mq_g low at ss_hot (ns)     0.417   0.356  .
+hold-off at code 0 at ss_hot (ns)          3.999   3.764  2.5
+reset at ss_hot (ns)                       0.454   0.449  0.5
+energy a count at tt (pJ)                  19.29   19.30  .
+static current from 3.3 V at tt (uA)       0.954   0.171  .
+power at 10 Mcps at tt (uW)                199.3   197.1  180 (aim)
 =========================================  ======  =====  ==========================
 
 The static current from 3.3 V fell because the anode now rests at about
--0.045 V after each reset (doc/failures.rst, 10.4), where the native sense
-device conducts less. The energy a count grew by 0.09 pJ, and with the lower
-static power the power at 10 Mcps fell by 1.1 uW. The power figure after the
-changes is the power bench's (working tree of 3fc7091).
+-0.07 V after each reset, where the native sense device conducts less. The
+power figure after the changes is the power bench's (signoff run of the
+sources of commit ffef16d).
 
 6. Quench ledger
 ----------------
@@ -173,10 +173,13 @@ No.  change                                          node and capacitance       
                                                      (estimate)
 4    M_Q at 50 um, smaller arm gates                 M_Q drain 7.75 instead of 8.68 um2 on the   1.431        +21
                                                      anode; 6 um less gate on mq_g
+5    foot_en = nor(schb, rst) in place of arm,       mq_g wiring 17.1 fF, anode 20.3 fF, sns     1.436        +5
+     XMKIP at l = 0.6, core redrawn                  10.8 fF, senseh 8.1 fF
 ===  ==============================================  ==========================================  ===========  ==========
 
-The quench is 1.431 ns at ss_hot against the 1.35 ns aim, so the aim is not
-met. The extracted wiring after step 4 is 19.6 fF on the anode, 11.4 fF on
-mq_g, 10.5 fF on sns and 10.0 fF on senseh. The budgets in the wiring table
-of section 5 hold these nets at about their present wiring, so that the
-redraw of the core adds to the ledger only what it removes elsewhere.
+The quench is 1.436 ns at ss_hot against the 1.35 ns aim, so the aim is not
+met. The budgets in the wiring table of section 5 were set at about the wiring
+after step 4 (19.6 fF on the anode, 11.4 fF on mq_g, 10.5 fF on sns and
+10.0 fF on senseh). After step 5 the anode and mq_g are over them, by 0.3 and
+4.6 fF, and the quench at ss_hot grew by 5 ps; step 5 was made for the quench
+of a photon just after the dead time (doc/failures.rst, 12.1).

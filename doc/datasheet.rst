@@ -97,24 +97,24 @@ The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold and ss_hot (2.97 V, 1.62 V,
 -----------------------------
 
 The following table gives every row of the specification with its limit and its
-figure at each corner, from ``signoff run signoff/duiq.toml`` in the .ci/run of
-commit 1cf939e on a clean clone. The front end figures are taken with duiq_core
+figure at each corner, from ``signoff run signoff/duiq.toml`` on the circuit of
+commit ffef16d. The front end figures are taken with duiq_core
 extracted from its layout (marked extracted), the model row from the model
 bench, the logic rows from Icarus and the flow rows from the routed netlist.
 
 ==========================  ============  ======  =======  ======  =======  ======  =========
 row                         limit         tt      ss_cold  ss_hot  ff_cold  ff_hot  source
 ==========================  ============  ======  =======  ======  =======  ======  =========
-quench time (ns)            at most 1.5   1.265   1.387    1.431   1.129    1.144   extracted
+quench time (ns)            at most 1.5   1.281   1.396    1.436   1.151    1.160   extracted
 avalanche at reset (uA)     at most 10    0       0        0       0        0       extracted
-reset time (ns)             at most 1.0   0.357   0.363    0.463   0.293    0.371   extracted
-hold-off (ns)               3.6 to 4.4    4.107   3.993    4.052   4.093    4.154   extracted
-count rate (Mcps)           at least 150  228.3   202.3    171.5   289.6    247.7   extracted
-count rate, stretch (Mcps)  at least 200  228.3   202.3    171.5   289.6    247.7   extracted
-power (uW)                  at most 200   198.24                                    extracted
+reset time (ns)             at most 1.0   0.345   0.354    0.449   0.281    0.352   extracted
+hold-off (ns)               3.6 to 4.4    4.105   4.029    4.091   4.099    4.137   extracted
+count rate (Mcps)           at least 150  233.1   206.9    176.2   294.8    252.7   extracted
+count rate, stretch (Mcps)  at least 200  233.1   206.9    176.2   294.8    252.7   extracted
+power (uW)                  at most 200   197.12                                    extracted
 function, typical (errors)  0             0                                         extracted
 function, corners (errors)  0             0       0        0       0        0       extracted
-model agreement (%)         at most 5     0.141                                     model
+model agreement (%)         at most 5     0.190                                     model
 logic bench (failures)      0             0                                         model
 logic reset (unknowns)      0             0                                         Icarus
 flow setup slack (ns)       at least 0    0.059                                     routed
@@ -122,19 +122,22 @@ flow hold slack (ns)        at least 0    0.186                                 
 route violations            0             0                                         routed
 ==========================  ============  ======  =======  ======  =======  ======  =========
 
-The stretch count rate is missed at ss_hot (171.5 Mcps against 200), and gates
-nothing. Every other row is met. The following table gives the hold-off after
+The stretch count rate is missed at ss_hot (176.2 Mcps against 200), and gates
+nothing. Every other row is met. The quench time row is taken on an isolated
+photon; a photon that lands 0.05 ns after the previous dead time ends is
+quenched in 1.564 ns at ss_cold and 1.748 ns at ss_hot (below), and every
+photon of 24 at 150 Mcps after calibration within 1.472 ns. The following table gives the hold-off after
 calibration over ten fixed-seed mismatch samples at each corner, from the same
 run (limit 3.6 to 4.4 ns).
 
 =========  ===========  ============
 corner     lowest (ns)  highest (ns)
 =========  ===========  ============
-tt         4.074        4.119
-ss_cold    3.989        4.077
-ss_hot     4.035        4.151
-ff_cold    4.085        4.106
-ff_hot     4.127        4.164
+tt         4.069        4.122
+ss_cold    4.006        4.044
+ss_hot     4.071        4.112
+ff_cold    4.083        4.104
+ff_hot     4.125        4.170
 =========  ===========  ============
 
 The following table gives the budgets of the blocks from the same run.
@@ -142,41 +145,46 @@ The following table gives the budgets of the blocks from the same run.
 ===========================  =============  ======  =======  ==============  ==============  ======
 row                          limit          tt      ss_cold  ss_hot          ff_cold         ff_hot
 ===========================  =============  ======  =======  ==============  ==============  ======
-resting anode (V)            at most 0.1    0.046   0.044    0.045           0.041           0.040
-calfront offset (ns)         -0.05 to 0.05  -0.017  0.038    -0.003          -0.015          -0.037
-hold-off at code 0 (ns)      at most 2.5                     3.897
-hold-off at code 127 (ns)    at least 4.25                                   5.302
+resting anode (V)            at most 0.1    0.073   0.073    0.070           0.071           0.063
+calfront offset (ns)         -0.05 to 0.05  -0.014  0.047    0.001           -0.015          -0.047
+hold-off at code 0 (ns)      at most 2.5                     3.764
+hold-off at code 127 (ns)    at least 4.25                                   5.231
 trim read-back (bits)        0              0       0        0               0               0
 phase errors                 0              0       0        0               0               0
-back-to-back cycle (ns)      at most 6.45                    7.564
-reset margin (ns)            at least 0.05  0.251   0.318    0.373           0.162           0.195
-reset margin, 30 draws (ns)  at least 0.05                                   0.161 to 0.165
-quench margin (ns)           at most 1.35   1.265   1.387    1.431           1.129           1.144
-quench, 30 draws (ns)        at most 1.35                    1.420 to 1.435
-Schmitt margin, 3 sigma (V)  at least 0                      0.115 to 0.169
-core idle, 3.3 V (uA)        at most 2      0.34    0.02     0.81            0.19            4.59
-pixel idle, 3.3 V (uA)       at most 2      0.35    0.02     0.85            0.20            5.07
-pixel idle, 1.8 V (uA)       at most 2      1.78    1.56     1.62            1.96            2.78
+quench after dead time (ns)  at most 1.5    1.408   1.564    1.748           1.197           1.302
+quench in a train (ns)       at most 1.5    1.288   1.400    1.472           1.162           1.187
+back-to-back cycle (ns)      at most 6.45                    6.864
+reset margin (ns)            at least 0.05  0.193   0.251    0.290           0.122           0.144
+reset margin, 30 draws (ns)  at least 0.05                                   0.121 to 0.125
+quench margin (ns)           at most 1.35   1.281   1.396    1.436           1.151           1.160
+quench, 30 draws (ns)        at most 1.35                    1.433 to 1.450
+Schmitt margin, 3 sigma (V)  at least 0                      0.122 to 0.189
+core idle, 3.3 V (uA)        at most 2      0.16    0.01     0.47            0.08            2.95
+pixel idle, 3.3 V (uA)       at most 2      0.17    0.01     0.50            0.08            3.33
+pixel idle, 1.8 V (uA)       at most 2      1.78    1.56     1.62            1.96            2.92
 model code (codes)           at most 1      0
 ===========================  =============  ======  =======  ==============  ==============  ======
 
 The hold-off at code 0 misses its budget at ss_hot, so the shortest code cannot
-reach the stretch dead time there. The back-to-back cycle, the quench margin of
-1.35 ns and the idle current at ff_hot miss too. Each stands in signoff/pending
+reach the stretch dead time there. The quench of a photon just after the dead
+time (a second photon at code 0 whose trigger starts 0.05 ns after the first
+one's dead time ends) misses 1.5 ns at ss_cold and ss_hot, because the loop is
+enabled only once rst has fallen and the Schmitt has seen the anode low. The
+back-to-back cycle, the quench margin of 1.35 ns and the idle current at ff_hot
+miss too. Each stands in signoff/pending
 with its analysis in doc/failures.rst. The quench and reset margins under
 mismatch and the Schmitt margin are taken on the core alone
 (bench/core_mismatch.spice); doc/budget.rst gives where the quench time and
 the energy of a count go. The calfront offset is taken on the calfront
 bench, whose sample flop reads a replica of the rst driver and load; the
 offset on the pixel's own rst net, which sets where calibration lands, is
--0.128 ns at tt (model bench, section 7). The model code row is the difference
+-0.121 ns at tt (model bench, section 7). The model code row is the difference
 between the model's calibrated code and the transistor pixel's.
 
 .. image:: function_tt.png
 
-The plot above shows the anode, rst and count at tt for eight photons at
-150 Mcps after calibration, from 140 to 212 ns (function bench of the run
-above, core extracted).
+The plot above shows the anode, rst and count at tt for 24 photons at
+150 Mcps after calibration (function bench of the run above, core extracted).
 
 5. Calibration
 --------------
@@ -188,8 +196,8 @@ sample flop reads rst on the rising edge after that, and duiq_cal reads early
 into the trim code one cycle later. The bit is kept when rst was already high,
 so the search ends on the longest code whose hold-off is shorter than the
 period less the calibration offset. With the offset measured on the pixel at
-tt (-0.128 ns, section 7), the calibrated hold-off at tt lies within one step
-below 4.128 ns, so above the 4.0 ns target. start is asynchronous
+tt (-0.121 ns, section 7), the calibrated hold-off at tt lies within one step
+below 4.121 ns, so above the 4.0 ns target. start is asynchronous
 and must stay high for two periods. done is set within 24 periods of a start
 edge from idle, and within 26 periods of the last start edge when start is
 asserted again during a search, which restarts the search at the next trial
@@ -234,13 +242,13 @@ bench of the run of section 4.
 ==========================================  ==========
 part                                        value
 ==========================================  ==========
-total from 3.3 V and 1.8 V (uW)             198.24
-from 3.3 V (uW)                             194.58
-from 1.8 V (uW)                             3.66
+total from 3.3 V and 1.8 V (uW)             197.12
+from 3.3 V (uW)                             193.28
+from 1.8 V (uW)                             3.84
 idle, 1.8 V (uW)                            3.21
 routed duiq_cal idle, part of 1.8 V (uW)    0.097
-idle current from 3.3 V (uA)                0.35
-energy a count (pJ)                         19.39
+idle current from 3.3 V (uA)                0.17
+energy a count (pJ)                         19.31
 ==========================================  ==========
 
 The anode recharge through M_Q costs about half of the energy a count.
@@ -278,8 +286,8 @@ netlist, with the core extracted, fits the parameters, lets duiq_cal calibrate
 the model against the 250 MHz clock in Icarus, and then simulates the
 transistor pixel at the code that the model chose. It also runs the transistor
 pixel through its own calibration (bench/calibrated_code.spice). The following
-table gives the model bench at each corner (``make model-records`` from commit
-7c0bef9, doc/records/model_fits.csv). Only the tt figures are rows of the
+table gives the model bench at each corner (``make model-records`` from the
+sources of commit ffef16d, doc/records/model_fits.csv). Only the tt figures are rows of the
 specification and of the project (model_agreement and model_code).
 
 =======  =====  ==========  =============  ==============  =========  ==========  ===========
@@ -287,15 +295,15 @@ corner   model  transistor  pixel offset   model           model      transistor
          code   code        (ns)           hold-off (ns)   dead time  dead time   error (%)
                                                            (ns)       (ns)
 =======  =====  ==========  =============  ==============  =========  ==========  ===========
-tt       29     29          -0.128         4.106           5.728      5.736       0.141
-ss_cold  11     11          -0.067         3.996           5.748      5.751       0.049
-ss_hot   2      2           -0.145         4.064           5.958      5.957       0.025
-ff_cold  79     79          -0.105         4.086           5.506      5.521       0.266
-ff_hot   53     53          -0.166         4.148           5.666      5.676       0.177
+tt       31     31          -0.121         4.098           5.724      5.735       0.190
+ss_cold  13     13          -0.055         4.028           5.778      5.783       0.093
+ss_hot   4      4           -0.137         4.098           5.982      5.982       0.007
+ff_cold  82     82          -0.105         4.088           5.520      5.533       0.241
+ff_hot   56     55          -0.164         4.154           5.666      5.681       0.267
 =======  =====  ==========  =============  ==============  =========  ==========  ===========
 
-The model's hold-off at code 0 at ss_hot (3.896 ns) and at code 127 at ff_cold
-(5.290 ns) can be set beside the range bench's 3.897 and 5.302 ns on
+The model's hold-off at code 0 at ss_hot (3.764 ns) and at code 127 at ff_cold
+(5.218 ns) can be set beside the range bench's 3.764 and 5.231 ns on
 transistors, which the fit does not read. A net slip in the hold-off line
 (tests/faults/holdoff_bank_gate.patch, the 64-unit bank switched by trim5) is
 a planted fault of signoff/duiq.toml. On a patched copy the model's dead time
@@ -397,11 +405,11 @@ faults stage of the same run, so logic_reset fails there.
 9. Layout
 ---------
 
-duiq_core is drawn by layout/duiq_core.py (gdstk). It is 31.40 x 32.91 um
-(1033.4 um2, against an aim of 300 um2) with 171.5 fF of extracted wiring, of
-which 19.4 fF is on the anode. DRC, LVS and extraction are judged by
+duiq_core is drawn by layout/duiq_core.py (gdstk). It is 40.87 x 33.49 um
+(1368.7 um2, against an aim of 300 um2) with 193.2 fF of extracted wiring, of
+which 20.3 fF is on the anode. DRC, LVS and extraction are judged by
 ``signoff run signoff/duiq_core.toml``, which passes with the core's quench
-time at 1.118 to 1.471 ns over the corners.
+time at 1.149 to 1.434 ns over the corners.
 
 .. image:: duiq_core_layout.png
 

@@ -24,9 +24,9 @@ calibration logic and the count output run on 1.8 V.
                  SPAD (bench model, bench/spad.spice)
                    | anode
    +---------------+--------------------------------------------------+
-   | duiq_core (drawn): native sense with footer, M_S/M_T rest path,  |
-   |   M_Q and its gate stack, Schmitt, reset gate, kill latch,       |
-   |   three-stage driver, M_R                                        |
+   | duiq_core (drawn): native sense with footer and sense enable,    |
+   |   M_S/M_T rest path, M_Q and its gate, Schmitt, reset gate,      |
+   |   kill latch, three-stage driver, M_R                            |
    +------|sch--------^sch_int--------^dly---------|rst-----------------+
    +------v---------------+--------+  +-+-------------+   +------------+
    | duiq_calfront: mux,  |        |->| duiq_holdoff  |   | duiq_output|--> count
@@ -54,10 +54,8 @@ following table lists the ports of the front end.
 ## 2. Results
 
 The following table gives every row of the specification with its limit and
-the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit 1cf939e on a clean clone (28.6 minutes on 8 cores). Later commits
-changed only documents, the pending list, one comment in the core's netlist and
-a helper of tools/mismatch_record.py.
+the figure at each corner, from `signoff run signoff/duiq.toml` on the circuit
+of commit ffef16d.
 Every bench simulates duiq_core extracted from its drawn layout (capacitance
 only) and the other blocks from their schematics, so every figure here is of
 the extracted core. Corners are tt (3.3 V, 1.8 V, 27 C),
@@ -66,17 +64,17 @@ ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| quench_time (ns) | at most 1.5 | 1.265 | 1.387 | 1.431 | 1.129 | 1.144 | met |
+| quench_time (ns) | at most 1.5 | 1.281 | 1.396 | 1.436 | 1.151 | 1.160 | met |
 | avalanche_at_reset (uA) | at most 10 | 0 | 0 | 0 | 0 | 0 | met |
-| reset_time (ns) | at most 1.0 | 0.357 | 0.363 | 0.463 | 0.293 | 0.371 | met |
-| holdoff (ns) | 3.6 to 4.4 | 4.107 | 3.993 | 4.052 | 4.093 | 4.154 | met |
-| holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.074 to 4.119 | 3.989 to 4.077 | 4.035 to 4.151 | 4.085 to 4.106 | 4.127 to 4.164 | met |
-| count_rate (Mcps) | at least 150 | 228.3 | 202.3 | 171.5 | 289.6 | 247.7 | met |
-| count_rate_stretch (Mcps) | at least 200 | 228.3 | 202.3 | 171.5 | 289.6 | 247.7 | missed at ss_hot (stretch) |
-| power (uW) | at most 200 | 198.24 |  |  |  |  | met |
+| reset_time (ns) | at most 1.0 | 0.345 | 0.354 | 0.449 | 0.281 | 0.352 | met |
+| holdoff (ns) | 3.6 to 4.4 | 4.105 | 4.029 | 4.091 | 4.099 | 4.137 | met |
+| holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.069 to 4.122 | 4.006 to 4.044 | 4.071 to 4.112 | 4.083 to 4.104 | 4.125 to 4.170 | met |
+| count_rate (Mcps) | at least 150 | 233.1 | 206.9 | 176.2 | 294.8 | 252.7 | met |
+| count_rate_stretch (Mcps) | at least 200 | 233.1 | 206.9 | 176.2 | 294.8 | 252.7 | missed at ss_hot (stretch) |
+| power (uW) | at most 200 | 197.12 |  |  |  |  | met |
 | function_typical (errors) | 0 | 0 |  |  |  |  | met |
 | function_corners (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model_agreement (%) | at most 5 | 0.141 |  |  |  |  | met |
+| model_agreement (%) | at most 5 | 0.190 |  |  |  |  | met |
 | logic_bench (failures) | 0 | 0 |  |  |  |  | met |
 | logic_reset (unknowns) | 0 | 0 |  |  |  |  | met |
 | flow_setup_slack (ns) | at least 0 | 0.059 |  |  |  |  | met |
@@ -88,30 +86,35 @@ following table gives them from the same run. The reset margin under mismatch
 is taken on the core alone (bench/core_mismatch.spice) at ff_cold, its worst
 corner, and the quench under mismatch and the Schmitt margin at ss_hot; the
 Schmitt margin row gives the mean less and plus three sigma of the upper
-threshold over the 2.19 V latch-off level.
+threshold over the 2.19 V latch-off level. quench_after_dead_time is the quench
+of a second photon at code 0 whose trigger starts 0.05 ns after the first
+photon's dead time ends (anode back under 0.25 V), and train_quench the longest
+quench of the function bench's 24 photons at 150 Mcps after calibration.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| resting_anode (V) | at most 0.1 | 0.046 | 0.044 | 0.045 | 0.041 | 0.040 | met |
-| calfront_offset (ns) | -0.05 to 0.05 | -0.017 | 0.038 | -0.003 | -0.015 | -0.037 | met |
-| holdoff_code0 (ns) | at most 2.5 |  |  | 3.897 |  |  | missed, pending |
-| holdoff_code127 (ns) | at least 4.25 |  |  |  | 5.302 |  | met |
+| resting_anode (V) | at most 0.1 | 0.073 | 0.073 | 0.070 | 0.071 | 0.063 | met |
+| calfront_offset (ns) | -0.05 to 0.05 | -0.014 | 0.047 | 0.001 | -0.015 | -0.047 | met |
+| holdoff_code0 (ns) | at most 2.5 |  |  | 3.764 |  |  | missed, pending |
+| holdoff_code127 (ns) | at least 4.25 |  |  |  | 5.231 |  | met |
 | readback_errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | phase_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| back_to_back_cycle (ns) | at most 6.45 |  |  | 7.564 |  |  | missed, pending |
-| reset_margin (ns) | at least 0.05 | 0.251 | 0.318 | 0.373 | 0.162 | 0.195 | met |
-| reset_margin_mismatch (ns), 30 samples | at least 0.05 |  |  |  | 0.161 to 0.165 |  | met |
-| quench_margin (ns) | at most 1.35 | 1.265 | 1.387 | 1.431 | 1.129 | 1.144 | missed at ss_cold and ss_hot, pending |
-| quench_mismatch (ns), 30 samples | at most 1.35 |  |  | 1.420 to 1.435 |  |  | missed, pending |
-| schmitt_margin (V), 30 samples, 3 sigma | at least 0 |  |  | 0.115 to 0.169 |  |  | met |
-| idle_core (uA) | at most 2 | 0.34 | 0.02 | 0.81 | 0.19 | 4.59 | missed at ff_hot, pending |
-| idle_vdd (uA) | at most 2 | 0.35 | 0.02 | 0.85 | 0.20 | 5.07 | missed at ff_hot, pending |
-| idle_vdd_logic (uA) | at most 2 | 1.78 | 1.56 | 1.62 | 1.96 | 2.78 | missed at ff_hot, pending |
+| quench_after_dead_time (ns) | at most 1.5 | 1.408 | 1.564 | 1.748 | 1.197 | 1.302 | missed at ss_cold and ss_hot, pending |
+| train_quench (ns) | at most 1.5 | 1.288 | 1.400 | 1.472 | 1.162 | 1.187 | met |
+| back_to_back_cycle (ns) | at most 6.45 |  |  | 6.864 |  |  | missed, pending |
+| reset_margin (ns) | at least 0.05 | 0.193 | 0.251 | 0.290 | 0.122 | 0.144 | met |
+| reset_margin_mismatch (ns), 30 samples | at least 0.05 |  |  |  | 0.121 to 0.125 |  | met |
+| quench_margin (ns) | at most 1.35 | 1.281 | 1.396 | 1.436 | 1.151 | 1.160 | missed at ss_cold and ss_hot, pending |
+| quench_mismatch (ns), 30 samples | at most 1.35 |  |  | 1.433 to 1.450 |  |  | missed, pending |
+| schmitt_margin (V), 30 samples, 3 sigma | at least 0 |  |  | 0.122 to 0.189 |  |  | met |
+| idle_core (uA) | at most 2 | 0.16 | 0.01 | 0.47 | 0.08 | 2.95 | missed at ff_hot, pending |
+| idle_vdd (uA) | at most 2 | 0.17 | 0.01 | 0.50 | 0.08 | 3.33 | missed at ff_hot, pending |
+| idle_vdd_logic (uA) | at most 2 | 1.78 | 1.56 | 1.62 | 1.96 | 2.92 | missed at ff_hot, pending |
 | model_code (codes) | at most 1 | 0 |  |  |  |  | met |
 
-The calibrated code was 29 at tt, 11 at ss_cold, 2 at ss_hot, 79 at ff_cold
-and 53 at ff_hot (function bench). At tt the power bench gave an idle current
-of 0.35 uA from 3.3 V and 19.39 pJ a count, with 3.66 uW from 1.8 V, of which
+The calibrated code was 31 at tt, 13 at ss_cold, 4 at ss_hot, 82 at ff_cold
+and 55 at ff_hot (function bench). At tt the power bench gave an idle current
+of 0.17 uA from 3.3 V and 19.31 pJ a count, with 3.84 uW from 1.8 V, of which
 3.21 uW is drawn between photons by the clock gate, the shifters and the
 routed duiq_cal (0.097 uW of it). The power bench runs the pixel with
 duiq_cal co-simulated, and the routed netlist of duiq_cal at transistor level,
@@ -120,32 +123,35 @@ the two figures, so the logic's own current is part of the row. signoff's own
 table labels every figure of this configuration 'met on the schematic', while
 its notes list duiq_core apart from the cells simulated from their SPICE
 netlists; every quench, reset and idle figure above is the extracted core's.
-The back-to-back cycle counts the loop armed only once arm releases M_Q, after
-the Schmitt trigger, the mux and sch_intb have seen the anode low, so it is
-longer than the dead time that the count rate row takes. The idle current at
-ff_hot is the native sense device's at the anode's rest level; the three
-attempts on it are in doc/failures.rst, 11.9.
+The back-to-back cycle counts the loop armed only once foot_en enables the
+footer and M_Q, after rst has fallen and the Schmitt trigger has seen the anode
+low, so it is longer than the dead time that the count rate row takes. For the
+same reason a photon that lands just after the dead time ends (0.05 ns after
+it in the row) is quenched late at ss_cold and ss_hot (quench_after_dead_time;
+doc/failures.rst, 12.5), while every photon of the 24-photon train is quenched
+within 1.5 ns. The idle current at ff_hot is the native sense device's at the
+anode's rest level; the three attempts on it are in doc/failures.rst, 11.9.
 The crossings of the supply, temperature and passive ranges in doc/crossings.rst
 date from commit 4b8f06b and were not run again; the Schmitt threshold at the
 crossings ff_hot_low and ss_rc_low is in doc/records/mismatch.rst (30 draws,
-commit 3fc7091), at least 8.8 sigma above the latch-off level.
+sources of commit ffef16d), at least 8.6 sigma above the latch-off level.
 
 The drawn core is judged by `signoff run signoff/duiq_core.toml` in the same
-.ci/run. It is 34.79 x 34.57 um (1202.7 um2, against an aim of 300 um2), with
-18.5 fF of extracted wiring on the anode. The following table gives
+.ci/run. It is 40.87 x 33.49 um (1368.7 um2, against an aim of 300 um2), with
+20.3 fF of extracted wiring on the anode. The following table gives
 its quench time on the extracted core, from bench/core.spice (the core alone
 with the SPAD model and bench stand-ins for the mux and hold-off line).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| core_quench (ns) | at most 1.5 | 1.263 | 1.384 | 1.428 | 1.127 | 1.145 | met on the extracted layout |
+| core_quench (ns) | at most 1.5 | 1.279 | 1.393 | 1.434 | 1.149 | 1.162 | met on the extracted layout |
 
 The core's schematic alone, without the wiring, ends the reset pulse by
-design: XMKIP at l = 0.8 um lengthens the kill loop, so that with `signoff sim
---schematic` the reset margin is 0.070 to 0.178 ns, the anode rests within
-0.04 V of ground and no phase error occurs at every corner and at the two
-crossings ss_cold_high and ff_hot_low (`make schematic-corners`,
-doc/records/schematic_corners.rst, commit 3fc7091). Where the quench time goes
+design: XMKIP at l = 0.6 um sets the length of the kill loop, so that with
+`signoff sim --schematic` the reset margin is 0.051 to 0.130 ns, the anode
+rests within 0.04 V of ground and no phase error occurs at every corner and at
+the two crossings ss_cold_high and ff_hot_low (`make schematic-corners`,
+doc/records/schematic_corners.rst, sources of commit ffef16d). Where the quench time goes
 and where the energy of a count goes, before and after the changes that
 brought this, is in doc/budget.rst; the core's mismatch over 30 draws at every
 corner and at two crossings is in doc/records/mismatch.rst (`make
@@ -162,7 +168,7 @@ rows in signoff/pending are not met yet. signoff/duiq_core.toml judges the drawn
 core (DRC in KLayout and Magic, LVS, extraction and the core's own row).
 
 The main job runs the whole circuit at tt from power-up: calibration in
-co-simulation with Icarus, then eight photons at 150 Mcps. It writes
+co-simulation with Icarus, then 24 photons at 150 Mcps. It writes
 build/function_tt.png with the anode, rst and count waveforms.
 
     make run
@@ -299,10 +305,11 @@ to last file written).
 The model bench (tools/model_bench.py) fits the model from block runs with the
 extracted core, lets duiq_cal calibrate the model in Icarus, and simulates the
 transistor pixel at the model's code. In the .ci/run above it gave a dead time of
-5.756 ns from the model and 5.763 ns from the transistors at code 27 at tt
-(0.125 %), with the model and the transistor pixel both calibrating to code 27,
-and `make model-records` (commit be8c858) gave 0.012 to 0.238 % and equal codes
-at the other corners. The planted fault
+5.724 ns from the model and 5.735 ns from the transistors at code 31 at tt
+(0.190 %), with the model and the transistor pixel both calibrating to code 31,
+and `make model-records` (sources of commit ffef16d) gave 0.007 to 0.267 % at
+the other corners, with equal codes but at ff_hot, where the model's code is 56
+and the transistors' 55. The planted fault
 tests/faults/holdoff_bank_gate.patch (the 64-unit bank switched by trim5) is a
 [[fault]] of signoff/duiq.toml caught by model_agreement: in the same run on a
 patched copy the error was 41.3 %.
