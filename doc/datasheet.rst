@@ -97,8 +97,8 @@ The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold and ss_hot (2.97 V, 1.62 V,
 -----------------------------
 
 The following table gives every row of the specification with its limit and its
-figure at each corner, from ``signoff run signoff/duiq.toml`` on the circuit of
-commit ffef16d. The front end figures are taken with duiq_core
+figure at each corner, from ``signoff run signoff/duiq.toml`` in the .ci/run of
+commit 08cad42 on a clean clone. The front end figures are taken with duiq_core
 extracted from its layout (marked extracted), the model row from the model
 bench, the logic rows from Icarus and the flow rows from the routed netlist.
 
@@ -207,7 +207,7 @@ bench holds.
 .. image:: holdoff_calibrated.png
 
 The plot above gives the hold-off after calibration at each corner, nominal and
-over ten fixed-seed mismatch samples (the .ci/run of commit 83002af).
+over ten fixed-seed mismatch samples (the .ci/run of commit 08cad42).
 
 Calibration corrects the process and the temperature and supply at which it
 ran. At a fixed code the hold-off moves with both, because the starving
@@ -345,7 +345,7 @@ duiq_cal goes through the kit's stock OpenROAD flow on sky130hd by one script
 (flow/run_flow.py, bench flow of signoff/duiq.toml), at the 250 MHz clock with
 the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views and a
 5 % derate. The following table gives its figures from the .ci/run of commit
-83002af (slacks and violations) and from the flow script's own OpenSTA power
+08cad42 (slacks and violations) and from the flow script's own OpenSTA power
 reports of the same netlist (power).
 
 =================================  =========  ==================================

@@ -54,8 +54,9 @@ following table lists the ports of the front end.
 ## 2. Results
 
 The following table gives every row of the specification with its limit and
-the figure at each corner, from `signoff run signoff/duiq.toml` on the circuit
-of commit ffef16d.
+the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
+of commit 08cad42 on a clean clone (21.4 minutes on 8 cores); its circuit is
+that of commit ffef16d.
 Every bench simulates duiq_core extracted from its drawn layout (capacitance
 only) and the other blocks from their schematics, so every figure here is of
 the extracted core. Corners are tt (3.3 V, 1.8 V, 27 C),
@@ -265,24 +266,26 @@ bench runs only at ss_hot and ff_cold.
 
 | bench | time (s) | budget (s) |
 |---|---|---|
-| quench | 60 | 30 |
-| avalanche | 34 | 30 |
+| quench | 52 | 30 |
+| avalanche | 35 | 30 |
 | reset | 29 | 30 |
-| rate | 85 | 45 |
-| holdoff | 122 | 60 |
-| power | 192 | 120 |
-| function | 147 | 120 |
-| phase | 54 | 60 |
-| calfront | 78 | none |
-| readback | 17 | none |
-| model | 232 | 180 |
-| logic | 48 | 10 |
-| flow | 149 | 300 |
-| core_mismatch | 8 | none |
+| rate | 26 | 45 |
+| holdoff | 84 | 60 |
+| power | 145 | 120 |
+| function | 205 | 120 |
+| phase | 42 | 60 |
+| calfront | 52 | none |
+| readback | 8 | none |
+| model | 155 | 180 |
+| logic | 40 | 10 |
+| flow | 117 | 300 |
+| core_mismatch | 9 | none |
 
-The whole .ci/run of 1cf939e took 28.6 minutes (1714 s) on 8 cores, against
-an aim of 30 minutes, and the spec check of signoff/duiq.toml took 1484 s of
-it. The power bench runs its two decks side by side: the pixel with duiq_cal
+The whole .ci/run of 08cad42 took 21.4 minutes (1283 s) on 8 cores, against
+an aim of 30 minutes, and the spec check of signoff/duiq.toml took 1083 s of
+it. The function bench runs 24 photons at 150 Mcps after calibration, and the
+hold-off bench, run at every corner and for ten mismatch samples at each, reads
+the calibrated code at 110 ns. The power bench runs its two decks side by side: the pixel with duiq_cal
 co-simulated, and the routed netlist of duiq_cal alone in a 30 ns deck
 (bench/cal_idle.spice), which brought the bench from 1197 s in the run of
 c618af8 to 160 s. The times are those of the run folders (first file written
@@ -321,6 +324,6 @@ rst). Both are caught by LVS: the benches simulate the extracted core, so LVS
 is the only check that reads the core's schematic.
 
 doc/function_tt.png is written by tools/plot_waves.py from the function bench's
-waveforms at tt (here those of the .ci/run of commit 83002af; `make run` writes
+waveforms at tt (here those of the .ci/run of commit 08cad42; `make run` writes
 the same plot to build/function_tt.png), and doc/delay_starved.png and
 doc/gmid_nfet_05v0_nvt.png by tools/build_tables.py.
