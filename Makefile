@@ -8,14 +8,19 @@ SIGNOFF    ?= signoff
 CONFIG     := signoff/duiq.toml
 CONFIGS    := $(wildcard signoff/*.toml)
 CORE_GDS   := build/gds/duiq_core.gds
+KIT_CELLS  := build/cells/kit_extracted.spice
 
 .PHONY: all tables run check test clean layout layout-png crossings holdoff-range shifters drift model-records plots
 
-all: build/duiq_cal.vvp $(CORE_GDS)
+all: build/duiq_cal.vvp $(CORE_GDS) $(KIT_CELLS)
 
 build/duiq_cal.vvp: rtl/duiq_cal.sv bench/duiq_cal_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# The kit's 1.8 V cells of the power bench, extracted from their layouts
+$(KIT_CELLS): tools/kit_cells.py
+	$(PYTHON) tools/kit_cells.py $@
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -111,7 +111,7 @@ reset time (ns)             at most 1.0   0.345   0.354    0.449   0.281    0.35
 hold-off (ns)               3.6 to 4.4    4.105   4.029    4.091   4.099    4.137   extracted
 count rate (Mcps)           at least 150  233.1   206.9    176.2   294.8    252.7   extracted
 count rate, stretch (Mcps)  at least 200  233.1   206.9    176.2   294.8    252.7   extracted
-power (uW)                  at most 200   197.12                                    extracted
+power (uW)                  at most 200   200.79                                    extracted
 function, typical (errors)  0             0                                         extracted
 function, corners (errors)  0             0       0        0       0        0       extracted
 model agreement (%)         at most 5     0.190                                     model
@@ -123,7 +123,8 @@ route violations            0             0                                     
 ==========================  ============  ======  =======  ======  =======  ======  =========
 
 The stretch count rate is missed at ss_hot (176.2 Mcps against 200), and gates
-nothing. Every other row is met. The quench time row is taken on an isolated
+nothing. The power misses 200 uW by 0.79 uW (section 6). Every other row is
+met. The quench time row is taken on an isolated
 photon; a photon that lands 0.05 ns after the previous dead time ends is
 quenched in 1.564 ns at ss_cold and 1.748 ns at ss_hot (below), and every
 photon of 24 at 150 Mcps after calibration within 1.472 ns. The following table gives the hold-off after
@@ -161,7 +162,7 @@ quench, 30 draws (ns)        at most 1.35                    1.433 to 1.450
 Schmitt margin, 3 sigma (V)  at least 0                      0.122 to 0.189
 core idle, 3.3 V (uA)        at most 2      0.16    0.01     0.47            0.08            2.95
 pixel idle, 3.3 V (uA)       at most 2      0.17    0.01     0.50            0.08            3.33
-pixel idle, 1.8 V (uA)       at most 2      1.78    1.56     1.62            1.96            2.92
+pixel idle, 1.8 V (uA)       at most 2      3.70    3.33     3.40            4.01            4.96
 model code (codes)           at most 1      0
 ===========================  =============  ======  =======  ==============  ==============  ======
 
@@ -170,9 +171,9 @@ reach the stretch dead time there. The quench of a photon just after the dead
 time (a second photon at code 0 whose trigger starts 0.05 ns after the first
 one's dead time ends) misses 1.5 ns at ss_cold and ss_hot, because the loop is
 enabled only once rst has fallen and the Schmitt has seen the anode low. The
-back-to-back cycle, the quench margin of 1.35 ns and the idle current at ff_hot
-miss too. Each stands in signoff/pending
-with its analysis in doc/failures.rst. The quench and reset margins under
+back-to-back cycle, the quench margin of 1.35 ns, the 3.3 V idle current at
+ff_hot and the 1.8 V idle current at every corner miss too. Each stands in
+signoff/pending with its analysis in doc/failures.rst. The quench and reset margins under
 mismatch and the Schmitt margin are taken on the core alone
 (bench/core_mismatch.spice); doc/budget.rst gives where the quench time and
 the energy of a count go. The calfront offset is taken on the calfront
@@ -242,16 +243,22 @@ bench of the run of section 4.
 ==========================================  ==========
 part                                        value
 ==========================================  ==========
-total from 3.3 V and 1.8 V (uW)             197.12
+total from 3.3 V and 1.8 V (uW)             200.79
 from 3.3 V (uW)                             193.28
-from 1.8 V (uW)                             3.84
-idle, 1.8 V (uW)                            3.21
+from 1.8 V (uW)                             7.52
+idle, 1.8 V (uW)                            6.66
 routed duiq_cal idle, part of 1.8 V (uW)    0.097
 idle current from 3.3 V (uA)                0.17
-energy a count (pJ)                         19.31
+energy a count (pJ)                         19.33
 ==========================================  ==========
 
-The anode recharge through M_Q costs about half of the energy a count.
+The kit's 1.8 V cells of the pixel deck (the clock gates, the or2 and the
+buffers) are taken from their layouts, extracted by Magic with junction areas
+and wiring capacitance (tools/kit_cells.py). The logic's clock gate, which the
+free-running clock toggles between searches, takes most of the 1.8 V power.
+The anode recharge through M_Q costs about half of the energy a count. The
+power misses 200 uW; the attempts on the energy of a count are in
+doc/failures.rst, section 13.
 
 7. Behavioural model
 --------------------

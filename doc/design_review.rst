@@ -396,6 +396,13 @@ finding.
      - foot_en enables the footer and M_Q once rst falls. Open: 1.75 ns at
        ss_hot, 1.56 ns at ss_cold
      - rows quench_after_dead_time and train_quench
+   * - 7
+     - The power bench took the kit's clock gate from a netlist without
+       junctions or wiring; extracted, the power is 200.79 uW at tt
+     - medium
+     - The kit's 1.8 V cells are extracted from their layouts. Open: three
+       attempts on the energy of a count
+     - rows power and idle_vdd_logic on signoff/pending
 
 6. Clock edges of duiq_cal
 --------------------------

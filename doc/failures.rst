@@ -521,3 +521,42 @@ section 8 with the core extracted from its drawn layout (capacitance only).
    devices added to the extracted netlist: 1.674 to 1.714 ns at ss_hot,
    because killb's added load delays rst's fall by 0.06 to 0.10 ns. The row
    quench_after_dead_time stands on signoff/pending with this figure.
+
+13. Power with the kit's cells extracted
+----------------------------------------
+
+13.1 Clock gate simulated without its junctions and wiring
+   The power bench took the kit's 1.8 V cells from the kit's SPICE netlists,
+   which carry no junction areas and no wiring, although the logic's clock
+   gate sees the free-running 250 MHz clock between searches. With the cells
+   extracted from the kit's layouts by Magic (tools/kit_cells.py), the power
+   bench gives 200.79 uW at tt, 193.28 uW from 3.3 V and 7.52 uW from 1.8 V,
+   where the kit's netlists gave 197.12 uW; the 1.8 V current between photons
+   is 3.70 uA at tt. Fixed in the bench; the power row misses.
+
+13.2 Where the energy of a count can go
+   A run of the core's schematic at tt with every pull-up current from
+   3.3 V integrated over one count gives 14.7 pJ, of which M_Q takes 8.9 pJ
+   (the anode), the last driver stage 1.2 pJ, XMREARM 1.0 pJ, M_Q's gate and
+   foot_en about 0.9 pJ each. XMREARM's share is more than sns's own charge
+   (about 0.3 pJ): it also charges the foot node and the native device's
+   inverted channel while the anode is high. The 1.8 V side between photons
+   is the kit's clock gate, which the free-running clock toggles.
+
+13.3 Attempts
+   Each was run on the core's schematic at tt for the energy and on the
+   extracted core at ss_hot for the quench, with the devices changed in the
+   netlists. (a) XMREARM at 1 or 1.5 um, alone or with M_Q at 44 or 46 um:
+   the quench at ss_hot moved by -40 to +8 ps, as the anode rests nearer
+   ground, but the core took 0.03 to 0.29 pJ a count more, because sns rises
+   more slowly and the senseh inverter conducts longer. (b) XMREARM gated by
+   drv2, so that sns is re-armed during the reset pulse with the anode low:
+   sns stayed low through the pulse and the pixel free-ran. (c) The last
+   driver stage narrower (XMD3P at 9 or 11 um, 0.12 to 0.21 pJ a count less):
+   with the core's schematic the reset margin fell to 0.020 ns at ff_cold
+   (9 um) and to 0.035 ns at ff_hot with XMKIP at l = 0.62 (11 um), against
+   0.05 ns. Single changes that each save 0.08 to 0.16 pJ a count worsen a
+   listed miss by more than a tenth of it: XMQN2 at 10 um (quench +25 ps at
+   ss_hot), XMFOOT at 9 um (+18 ps), XMSP at 3 um (+60 ps), XMFP1 and XMFP2
+   at 6 um (second photon after the dead time +42 ps). Not fixed: the power
+   row stands on signoff/pending at 200.79 uW.

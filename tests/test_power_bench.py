@@ -94,3 +94,54 @@ def test_bench_outside_signoff_fails():
     assert done.returncode == 1
     assert "not run by signoff" in done.stderr
     assert "power_uw" not in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Kit cells from their extracted layouts
+# ------------------------------------------------------------------------------
+
+KIT_INCLUDE = ".include /kit/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def deck_with(tmp_path, *lines):
+    deck = tmp_path / "power.sp"
+    deck.write_text("\n".join(["* deck", KIT_INCLUDE, *lines, ".end"]) + "\n")
+    return deck
+
+
+@pytest.fixture
+def extracted(tmp_path, monkeypatch):
+    cells = tmp_path / "kit_extracted.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setattr(power_bench, "EXTRACTED_CELLS", cells)
+    return cells
+
+
+def test_kit_cells_are_taken_from_their_extracted_layouts(tmp_path, extracted):
+    deck = deck_with(tmp_path, "Xgate clk en 0 0 v v gclk sky130_fd_sc_hd__dlclkp_1",
+                     "Xbuf a 0 0 v v y", "+     sky130_fd_sc_hd__buf_1")
+    lines = power_bench.with_extracted_cells(deck).read_text().splitlines()
+    assert lines[1] == KIT_INCLUDE
+    assert lines[2] == f".include {extracted}"
+    assert lines[3].endswith(" extracted__dlclkp_1")
+    assert lines[5].endswith(" extracted__buf_1")
+    assert not any("sky130_fd_sc_hd__" in line for line in lines)
+
+
+def test_kit_cell_without_an_extracted_view_fails(tmp_path, extracted):
+    deck = deck_with(tmp_path, "Xff d clk 0 0 v v q sky130_fd_sc_hd__dfrtp_1")
+    with pytest.raises(BenchError, match="dfrtp_1"):
+        power_bench.with_extracted_cells(deck)
+
+
+def test_missing_extracted_cells_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(power_bench, "EXTRACTED_CELLS", tmp_path / "none.spice")
+    with pytest.raises(BenchError, match="missing"):
+        power_bench.with_extracted_cells(deck_with(tmp_path, "Xgate clk en 0 0 v v gclk sky130_fd_sc_hd__dlclkp_1"))
+
+
+def test_deck_without_the_kit_library_fails(tmp_path, extracted):
+    deck = tmp_path / "power.sp"
+    deck.write_text("* deck\nXgate clk en 0 0 v v gclk sky130_fd_sc_hd__dlclkp_1\n.end\n")
+    with pytest.raises(BenchError, match="does not include"):
+        power_bench.with_extracted_cells(deck)

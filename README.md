@@ -72,7 +72,7 @@ ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 | holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.069 to 4.122 | 4.006 to 4.044 | 4.071 to 4.112 | 4.083 to 4.104 | 4.125 to 4.170 | met |
 | count_rate (Mcps) | at least 150 | 233.1 | 206.9 | 176.2 | 294.8 | 252.7 | met |
 | count_rate_stretch (Mcps) | at least 200 | 233.1 | 206.9 | 176.2 | 294.8 | 252.7 | missed at ss_hot (stretch) |
-| power (uW) | at most 200 | 197.12 |  |  |  |  | met |
+| power (uW) | at most 200 | 200.79 |  |  |  |  | missed, pending |
 | function_typical (errors) | 0 | 0 |  |  |  |  | met |
 | function_corners (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | model_agreement (%) | at most 5 | 0.190 |  |  |  |  | met |
@@ -110,17 +110,23 @@ quench of the function bench's 24 photons at 150 Mcps after calibration.
 | schmitt_margin (V), 30 samples, 3 sigma | at least 0 |  |  | 0.122 to 0.189 |  |  | met |
 | idle_core (uA) | at most 2 | 0.16 | 0.01 | 0.47 | 0.08 | 2.95 | missed at ff_hot, pending |
 | idle_vdd (uA) | at most 2 | 0.17 | 0.01 | 0.50 | 0.08 | 3.33 | missed at ff_hot, pending |
-| idle_vdd_logic (uA) | at most 2 | 1.78 | 1.56 | 1.62 | 1.96 | 2.92 | missed at ff_hot, pending |
+| idle_vdd_logic (uA) | at most 2 | 3.70 | 3.33 | 3.40 | 4.01 | 4.96 | missed, pending |
 | model_code (codes) | at most 1 | 0 |  |  |  |  | met |
 
 The calibrated code was 31 at tt, 13 at ss_cold, 4 at ss_hot, 82 at ff_cold
 and 55 at ff_hot (function bench). At tt the power bench gave an idle current
-of 0.17 uA from 3.3 V and 19.31 pJ a count, with 3.84 uW from 1.8 V, of which
-3.21 uW is drawn between photons by the clock gate, the shifters and the
+of 0.17 uA from 3.3 V and 19.33 pJ a count, with 7.52 uW from 1.8 V, of which
+6.66 uW is drawn between photons by the clock gate, the shifters and the
 routed duiq_cal (0.097 uW of it). The power bench runs the pixel with
 duiq_cal co-simulated, and the routed netlist of duiq_cal at transistor level,
 reset and then idle with its clock gated, in a short deck of its own; it adds
-the two figures, so the logic's own current is part of the row. signoff's own
+the two figures, so the logic's own current is part of the row. The kit's
+1.8 V cells of the pixel deck (the clock gates, the or2 and the buffers) are
+taken from their layouts, extracted by Magic with junction areas and wiring
+capacitance (tools/kit_cells.py, `make all`); with the kit's SPICE netlists
+the bench gave 197.12 uW and 1.78 uA from 1.8 V between photons. The power
+row and the 1.8 V idle row miss, and stand in signoff/pending with the
+attempts of doc/failures.rst, 13. signoff's own
 table labels every figure of this configuration 'met on the schematic', while
 its notes list duiq_core apart from the cells simulated from their SPICE
 netlists; every quench, reset and idle figure above is the extracted core's.
@@ -174,7 +180,8 @@ build/function_tt.png with the anode, rst and count waveforms.
 
     make run
 
-The tests build the logic, the sizing tables and the core's GDS, run the Python
+The tests build the logic, the sizing tables, the core's GDS and the kit's
+1.8 V cells extracted from their layouts, run the Python
 and Icarus tests, run `signoff run` whole on each configuration in signoff/ and
 print signoff/pending.
 
