@@ -122,12 +122,15 @@ flow hold slack (ns)        at least 0    0.186                                 
 route violations            0             0                                         routed
 ==========================  ============  ======  =======  ======  =======  ======  =========
 
-The stretch count rate is missed at ss_hot (176.2 Mcps against 200), and gates
-nothing. The power misses 200 uW by 0.79 uW (section 6). Every other row is
-met. The quench time row is taken on an isolated
-photon; a photon that lands 0.05 ns after the previous dead time ends is
-quenched in 1.564 ns at ss_cold and 1.748 ns at ss_hot (below), and every
-photon of 24 at 150 Mcps after calibration within 1.472 ns. The following table gives the hold-off after
+The count rates are taken as 1/dead time under periodic triggers at 150 Mcps.
+Under a 200 Mcps train each photon lands just after the previous dead time and
+is quenched late, so photons are lost at ss_cold as well as at ss_hot, and the
+stretch row, which gates nothing, is missed at both corners (176.2 Mcps at
+ss_hot as 1/dead time; no bench of the project runs a 200 Mcps train). The power misses 200 uW by 0.79 uW (section 6). Every
+other row is met. The quench time row is taken on an isolated photon; a photon
+that lands 0.05 ns after the previous dead time ends is quenched in 1.564 ns at
+ss_cold and 1.748 ns at ss_hot (below), and every photon of 24 at 150 Mcps
+after calibration within 1.472 ns. The following table gives the hold-off after
 calibration over ten fixed-seed mismatch samples at each corner, from the same
 run (limit 3.6 to 4.4 ns).
 
@@ -203,7 +206,9 @@ and must stay high for two periods. done is set within 24 periods of a start
 edge from idle, and within 26 periods of the last start edge when start is
 asserted again during a search, which restarts the search at the next trial
 boundary. README section 4 gives the start rules and the cases that the logic
-bench holds.
+bench holds. After power-up, and after vdd has been out of its range, the pixel
+counts only once a calibration has run, because an avalanche during the ramp
+can leave the kill latch set with the anode high, and only cal clears it.
 
 .. image:: holdoff_calibrated.png
 

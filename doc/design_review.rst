@@ -403,6 +403,13 @@ finding.
      - The kit's 1.8 V cells are extracted from their layouts. Open: three
        attempts on the energy of a count
      - rows power and idle_vdd_logic on signoff/pending
+   * - 8
+     - An avalanche while the supplies ramp leaves the kill latch set with the
+       anode high, and no photon is counted until cal
+     - medium
+     - A calibration is required after power-up (README section 4,
+       datasheet section 5)
+     - none: not simulated here
 
 6. Clock edges of duiq_cal
 --------------------------

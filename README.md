@@ -71,7 +71,7 @@ ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 | holdoff (ns) | 3.6 to 4.4 | 4.105 | 4.029 | 4.091 | 4.099 | 4.137 | met |
 | holdoff_mismatch (ns), 10 samples a corner | 3.6 to 4.4 | 4.069 to 4.122 | 4.006 to 4.044 | 4.071 to 4.112 | 4.083 to 4.104 | 4.125 to 4.170 | met |
 | count_rate (Mcps) | at least 150 | 233.1 | 206.9 | 176.2 | 294.8 | 252.7 | met |
-| count_rate_stretch (Mcps) | at least 200 | 233.1 | 206.9 | 176.2 | 294.8 | 252.7 | missed at ss_hot (stretch) |
+| count_rate_stretch (Mcps) | at least 200 | 233.1 | 206.9 | 176.2 | 294.8 | 252.7 | missed at ss_cold and ss_hot (stretch) |
 | power (uW) | at most 200 | 200.79 |  |  |  |  | missed, pending |
 | function_typical (errors) | 0 | 0 |  |  |  |  | met |
 | function_corners (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
@@ -81,6 +81,12 @@ ss_cold and ss_hot (2.97 V, 1.62 V, -20 and 85 C), ff_cold and ff_hot (3.63 V,
 | flow_setup_slack (ns) | at least 0 | 0.059 |  |  |  |  | met |
 | flow_hold_slack (ns) | at least 0 | 0.186 |  |  |  |  | met |
 | flow_route_violations | 0 | 0 |  |  |  |  | met |
+
+The count-rate rows are taken as 1/dead time under periodic triggers at
+150 Mcps (bench rate). Under a 200 Mcps train each photon lands just after the
+previous dead time and is quenched late (quench_after_dead_time below), so
+photons are lost at ss_cold as well as at ss_hot, and the stretch row is missed
+at both corners (no bench of the project runs a 200 Mcps train).
 
 The project adds rows of its own for the budgets of the architecture. The
 following table gives them from the same run. The reset margin under mismatch
@@ -221,6 +227,10 @@ The quantisation is one full step (at most 0.08 ns), because a second compare
 at the same period cannot tell the nearer of two codes. Only launch_en leaves
 a falling-edge register, so the launch flop never samples it as it changes
 (design review, section 6).
+
+After power-up, and after vdd has been out of its range, the pixel counts only
+once a calibration has run, because an avalanche during the ramp can leave the
+kill latch set with the anode high, and only cal clears it.
 
 start is asynchronous. It must be held high for at least two clock periods,
 and low for at least two periods before it is raised again. It passes a
