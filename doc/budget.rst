@@ -147,7 +147,9 @@ power at 10 Mcps at tt (uW)                199.3   197.1  180 (aim)
 The static current from 3.3 V fell because the anode now rests at about
 -0.07 V after each reset, where the native sense device conducts less. The
 power figure after the changes is the power bench's (signoff run of the
-sources of commit ffef16d).
+sources of commit ffef16d), with the kit's 1.8 V cells from their SPICE
+netlists as in this budget's fixture; with those cells extracted from their
+layouts the power bench gives 200.79 uW (doc/failures.rst, 13.1).
 
 6. Quench ledger
 ----------------

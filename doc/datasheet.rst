@@ -98,7 +98,7 @@ The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold and ss_hot (2.97 V, 1.62 V,
 
 The following table gives every row of the specification with its limit and its
 figure at each corner, from ``signoff run signoff/duiq.toml`` in the .ci/run of
-commit 08cad42 on a clean clone. The front end figures are taken with duiq_core
+commit 62ce169 on a clean clone. The front end figures are taken with duiq_core
 extracted from its layout (marked extracted), the model row from the model
 bench, the logic rows from Icarus and the flow rows from the routed netlist.
 
@@ -213,7 +213,7 @@ can leave the kill latch set with the anode high, and only cal clears it.
 .. image:: holdoff_calibrated.png
 
 The plot above gives the hold-off after calibration at each corner, nominal and
-over ten fixed-seed mismatch samples (the .ci/run of commit 08cad42).
+over ten fixed-seed mismatch samples (the .ci/run of commit 62ce169).
 
 Calibration corrects the process and the temperature and supply at which it
 ran. At a fixed code the hold-off moves with both, because the starving

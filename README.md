@@ -55,8 +55,9 @@ following table lists the ports of the front end.
 
 The following table gives every row of the specification with its limit and
 the figure at each corner, from `signoff run signoff/duiq.toml` in the .ci/run
-of commit 08cad42 on a clean clone (21.4 minutes on 8 cores); its circuit is
-that of commit ffef16d.
+of commit 62ce169 on a clean clone (26.0 minutes on 8 cores); its core is that
+of commit ffef16d, and its power bench takes the kit's 1.8 V cells from their
+extracted layouts (commit 030376a). Later commits changed only documents.
 Every bench simulates duiq_core extracted from its drawn layout (capacitance
 only) and the other blocks from their schematics, so every figure here is of
 the extracted core. Corners are tt (3.3 V, 1.8 V, 27 C),
@@ -283,24 +284,25 @@ bench runs only at ss_hot and ff_cold.
 
 | bench | time (s) | budget (s) |
 |---|---|---|
-| quench | 52 | 30 |
-| avalanche | 35 | 30 |
-| reset | 29 | 30 |
-| rate | 26 | 45 |
-| holdoff | 84 | 60 |
-| power | 145 | 120 |
-| function | 205 | 120 |
-| phase | 42 | 60 |
+| quench | 49 | 30 |
+| avalanche | 32 | 30 |
+| reset | 28 | 30 |
+| rate | 38 | 45 |
+| holdoff | 69 | 60 |
+| power | 184 | 120 |
+| function | 288 | 120 |
+| phase | 49 | 60 |
 | calfront | 52 | none |
 | readback | 8 | none |
-| model | 155 | 180 |
-| logic | 40 | 10 |
-| flow | 117 | 300 |
-| core_mismatch | 9 | none |
+| model | 184 | 180 |
+| logic | 53 | 10 |
+| flow | 133 | 300 |
+| core_mismatch | 12 | none |
 
-The whole .ci/run of 08cad42 took 21.4 minutes (1283 s) on 8 cores, against
-an aim of 30 minutes, and the spec check of signoff/duiq.toml took 1083 s of
-it. The function bench runs 24 photons at 150 Mcps after calibration, and the
+The whole .ci/run of 62ce169 took 26.0 minutes (1559 s) on 8 cores, against
+an aim of 30 minutes, and the spec check of signoff/duiq.toml took 1288 s of
+it; the .ci/run of 08cad42, with the same benches but the kit's netlists of the
+1.8 V cells, took 21.4 minutes. The function bench runs 24 photons at 150 Mcps after calibration, and the
 hold-off bench, run at every corner and for ten mismatch samples at each, reads
 the calibrated code at 110 ns. The power bench runs its two decks side by side: the pixel with duiq_cal
 co-simulated, and the routed netlist of duiq_cal alone in a 30 ns deck
